@@ -1,0 +1,37 @@
+CELLS := vpp_bias vpp_divider vpp_comp vpp_vcoctl vpp_vco vpp_clkgen vpp_pump
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
+CONFIG ?= signoff/vpp.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlists sim check signoff test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, which plain ngspice needs
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/$(@D) -N $*.xschem.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.xschem.spice > $@.tmp
+	grep -q '^\.subckt $* ' $@.tmp || { echo "no .subckt $* in the netlist of $<" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# one bench at one corner, e.g. make sim BENCH=vco CORNER=ss
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists
+	signoff run $(CONFIG)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+* idle: no external load, supply current over whole limit cycles
+.include ../spice/vpp_gen.spice
+
+.param cload=1n
+.param tstop=60u
+.param settle=2u
+.csparam tstop={tstop}
+.csparam settle={settle}
+.csparam vdd_level={vdd}
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10k
+
+* enable through a kit inverter, real edge
+venable en_b_source 0 pwl(0 {vdd} 99.5n {vdd} 100n 0)
+rdrive en_b_source en_b 1k
+xenable en_b 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_2
+
+xgen vdd 0 vref en vpp ready vpp_gen
+
+cload vpp 0 {cload}
+cready ready 0 5f
+
+.ic v(vpp)=3.28 v(xgen.xpump.vmid)={(vdd+3.28)/2}
++ v(xgen.xpump.s1a)={(vdd+3.28)/2} v(xgen.xpump.s1b)={vdd}
++ v(xgen.xpump.s2a)={(vdd+3.28)/2} v(xgen.xpump.s2b)=3.28
+.tran 0.1n {tstop} 0 0.5n
+.save v(xgen.run) v(vdd) i(vsupply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let w_run = v(xgen.run)
+let w_vdd = v(vdd)
+let w_idd = i(vsupply)
+wrdata idle.dat w_run w_vdd w_idd
+echo "tstop $&tstop vdd $&vdd_level settle $&settle" > idle.meta
+.endc
+.end

@@ -1,0 +1,94 @@
+pump well and substrate currents, drivers parked with a load and vpp shorted
+
+.param fclk=18e6 iload=500e-6
+.param period={1/fclk} half={0.5/fclk} dead=1n edge=0.2n
+.param vmid_ic={0.5*(vdd+3.3)+0.1}
+
+* supplies
+vdd_pump vdd 0 {vdd}
+vdd_clock vclk 0 {vdd}
+
+* parked: phase 1 output high, as left by a stop
+vpark1 park1 0 0
+vpark2 park2 0 {vdd}
+xa1p1 park1 0 0 vclk vclk a1p sky130_fd_sc_hd__inv_4
+xa1p2 a1p 0 0 vclk vclk pa1p sky130_fd_sc_hd__inv_16
+xa1n1 park1 0 0 vclk vclk a1n sky130_fd_sc_hd__inv_4
+xa1n2 a1n 0 0 vclk vclk pa1n sky130_fd_sc_hd__inv_16
+xa2p1 park2 0 0 vclk vclk a2p sky130_fd_sc_hd__inv_4
+xa2p2 a2p 0 0 vclk vclk pa2p sky130_fd_sc_hd__inv_16
+xa2n1 park2 0 0 vclk vclk a2n sky130_fd_sc_hd__inv_4
+xa2n2 a2n 0 0 vclk vclk pa2n sky130_fd_sc_hd__inv_16
+xa vdd 0 pa1p pa1n pa2p pa2n vppa vpp_pump
+cvppa vppa 0 1n
+* the sink fades out below 0.1 V
+bsink vppa 0 i={iload}*min(1, max(v(vppa), 0)/0.1)
+
+* clocked into a shorted output
+vs1p s1p 0 pwl(0 {vdd} {dead} {vdd} {dead+edge} 0 {half} 0 {half+edge} {vdd} {period} {vdd}) r=0
+vs1n s1n 0 pwl(0 {vdd} {edge} 0 {half+dead} 0 {half+dead+edge} {vdd} {period} {vdd}) r=0
+vs2p s2p 0 pwl(0 0 {edge} {vdd} {half+dead} {vdd} {half+dead+edge} 0 {period} 0) r=0
+vs2n s2n 0 pwl(0 0 {dead} 0 {dead+edge} {vdd} {half} {vdd} {half+edge} 0 {period} 0) r=0
+xb1p1 s1p 0 0 vclk vclk b1p sky130_fd_sc_hd__inv_4
+xb1p2 b1p 0 0 vclk vclk pb1p sky130_fd_sc_hd__inv_16
+xb1n1 s1n 0 0 vclk vclk b1n sky130_fd_sc_hd__inv_4
+xb1n2 b1n 0 0 vclk vclk pb1n sky130_fd_sc_hd__inv_16
+xb2p1 s2p 0 0 vclk vclk b2p sky130_fd_sc_hd__inv_4
+xb2p2 b2p 0 0 vclk vclk pb2p sky130_fd_sc_hd__inv_16
+xb2n1 s2n 0 0 vclk vclk b2n sky130_fd_sc_hd__inv_4
+xb2n2 b2n 0 0 vclk vclk pb2n sky130_fd_sc_hd__inv_16
+xb vdd 0 pb1p pb1n pb2p pb2n vppb vpp_pump
+vshort vppb short 0
+rshort short 0 10
+
+* parked pump starts regulated, shorted pump starts discharged
+.ic v(vppa)=3.3 v(xa.vmid)={vmid_ic} v(xa.s1a)={vmid_ic+0.3} v(xa.s1b)={vdd}
++ v(xa.s2a)={vmid_ic} v(xa.s2b)=3.6
++ v(xa.d1a)={vdd} v(xa.d2b)={vdd} v(xa.d1b)=0 v(xa.d2a)=0
++ v(xa.pw1a)={vdd} v(xa.pw1b)={vdd} v(xa.pw2a)={vmid_ic} v(xa.pw2b)={vmid_ic}
++ v(xa.nw1a)={vmid_ic+0.3} v(xa.nw1b)={vmid_ic} v(xa.nw2a)=3.3 v(xa.nw2b)=3.6
++ v(xa.dnw1)={vmid_ic} v(xa.dnw2)=3.3
+.ic v(xb.vmid)={vdd} v(xb.s1a)={vdd} v(xb.s1b)={vdd} v(xb.s2a)={vdd} v(xb.s2b)={vdd}
++ v(xb.d1a)=0 v(xb.d2b)=0 v(xb.d1b)={vdd} v(xb.d2a)={vdd}
++ v(xb.pw1a)={vdd} v(xb.pw1b)={vdd} v(xb.pw2a)=0 v(xb.pw2b)=0
++ v(xb.nw1a)={vdd} v(xb.nw1b)={vdd} v(xb.nw2a)={vdd} v(xb.nw2b)={vdd}
++ v(xb.dnw1)={vdd} v(xb.dnw2)={vdd}
+
+.tran 0.1n 8u 0 50p
+
+.control
+save v(vppa) i(vshort)
++ @d.xa.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xa.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ @q.xa.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xa.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xa.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xa.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @d.xb.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xb.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ @q.xb.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xb.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xb.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xb.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+run
+
+* current into the substrate: pnp collectors and deep n-well junctions
+let isub_parked = -(@d.xa.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xa.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ + @q.xa.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xa.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xa.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xa.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+let isub_short = -(@d.xb.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xb.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ + @q.xb.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xb.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xb.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xb.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+meas tran isub_a avg isub_parked from=0 to=8u
+meas tran isub_a_max max isub_parked from=0 to=8u
+meas tran isub_b avg isub_short from=6u to=8u
+meas tran isub_b_max max isub_short from=6u to=8u
+meas tran ishort avg i(vshort) from=6u to=8u
+meas tran vpp_parked_end find v(vppa) at=8u
+let isub_parked_ua = isub_a*1e6
+let isub_parked_max_ua = isub_a_max*1e6
+let isub_short_ua = isub_b*1e6
+let isub_short_max_ua = isub_b_max*1e6
+let ishort_ua = ishort*1e6
+echo "isub_parked_ua = $&isub_parked_ua"
+echo "isub_parked_max_ua = $&isub_parked_max_ua"
+echo "vpp_parked_v = $&vpp_parked_end"
+echo "isub_short_ua = $&isub_short_ua"
+echo "isub_short_max_ua = $&isub_short_max_ua"
+echo "ishort_ua = $&ishort_ua"
+.endc
+.end

@@ -1,0 +1,52 @@
+* regulation: VPP and the pump preset near target, limit cycles at {iload}
+.include ../spice/vpp_gen.spice
+
+.param iload=500e-6
+.param cload=1n
+* a light load gives limit cycles of several us, and the window needs two of them
+.param tstop={iload < 50e-6 ? 26u : 8u}
+.param settle=2u
+.csparam tstop={tstop}
+.csparam settle={settle}
+.csparam cload={cload}
+.csparam vdd_level={vdd}
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10k
+
+* enable through a kit inverter, real edge
+venable en_b_source 0 pwl(0 {vdd} 99.5n {vdd} 100n 0)
+rdrive en_b_source en_b 1k
+xenable en_b 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_2
+
+xgen vdd 0 vref en vpp ready vpp_gen
+
+* load: 1 nF and a sink that loses its current below 0.1 V
+cload vpp 0 {cload}
+vsense vpp load 0
+bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
+cready ready 0 5f
+
+* preset near the steady state with phase 1 high
+.ic v(vpp)=3.28 v(xgen.xpump.vmid)={(vdd+3.28)/2}
++ v(xgen.xpump.s1a)={(vdd+3.28)/2} v(xgen.xpump.s1b)={vdd}
++ v(xgen.xpump.s2a)={(vdd+3.28)/2} v(xgen.xpump.s2b)=3.28
+.tran 0.1n {tstop} 0 0.2n
+.save v(vpp) v(xgen.run) i(vsense) v(vdd) i(vsupply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let w_vpp = v(vpp)
+let w_run = v(xgen.run)
+let w_iload = i(vsense)
+let w_vdd = v(vdd)
+let w_idd = i(vsupply)
+wrdata regulation.dat w_vpp w_run w_iload w_vdd w_idd
+echo "tstop $&tstop vdd $&vdd_level settle $&settle cload $&cload" > regulation.meta
+.endc
+.end
