@@ -2,7 +2,7 @@
 .include ../spice/vpp_gen.spice
 
 .param cload=1n
-.param tstop=60u
+.param tstop=150u
 .param settle=2u
 .csparam tstop={tstop}
 .csparam settle={settle}
@@ -24,9 +24,10 @@ xgen vdd 0 vref en vpp ready vpp_gen
 cload vpp 0 {cload}
 cready ready 0 5f
 
-.ic v(vpp)=3.28 v(xgen.xpump.vmid)={(vdd+3.28)/2}
-+ v(xgen.xpump.s1a)={(vdd+3.28)/2} v(xgen.xpump.s1b)={vdd}
-+ v(xgen.xpump.s2a)={(vdd+3.28)/2} v(xgen.xpump.s2b)=3.28
+* with no load a limit cycle lasts tens of us, so VPP starts just above the trip
+.ic v(vpp)=3.262 v(xgen.xpump.vmid)={(vdd+3.262)/2}
++ v(xgen.xpump.s1a)={(vdd+3.262)/2} v(xgen.xpump.s1b)={vdd}
++ v(xgen.xpump.s2a)={(vdd+3.262)/2} v(xgen.xpump.s2b)=3.262
 .tran 0.1n {tstop} 0 0.5n
 .save v(xgen.run) v(vdd) i(vsupply)
 

@@ -73,20 +73,19 @@ let isub_parked = -(@d.xa.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 let isub_short = -(@d.xb.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xb.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 + + @q.xb.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xb.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 + + @q.xb.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xb.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
-meas tran isub_a avg isub_parked from=0 to=8u
-meas tran isub_a_max max isub_parked from=0 to=8u
-meas tran isub_b avg isub_short from=6u to=8u
-meas tran isub_b_max max isub_short from=6u to=8u
-meas tran ishort avg i(vshort) from=6u to=8u
-meas tran vpp_parked_end find v(vppa) at=8u
-let isub_parked_ua = isub_a*1e6
-let isub_parked_max_ua = isub_a_max*1e6
-let isub_short_ua = isub_b*1e6
-let isub_short_max_ua = isub_b_max*1e6
-let ishort_ua = ishort*1e6
+meas tran isub_parked_a avg isub_parked from=0 to=8u
+meas tran isub_parked_max_a max isub_parked from=0 to=8u
+meas tran isub_short_a avg isub_short from=6u to=8u
+meas tran isub_short_max_a max isub_short from=6u to=8u
+meas tran ishort_a avg i(vshort) from=6u to=8u
+meas tran vpp_parked_v find v(vppa) at=8u
+let isub_parked_ua = isub_parked_a*1e6
+let isub_parked_max_ua = isub_parked_max_a*1e6
+let isub_short_ua = isub_short_a*1e6
+let isub_short_max_ua = isub_short_max_a*1e6
+let ishort_ua = ishort_a*1e6
 echo "isub_parked_ua = $&isub_parked_ua"
 echo "isub_parked_max_ua = $&isub_parked_max_ua"
-echo "vpp_parked_v = $&vpp_parked_end"
 echo "isub_short_ua = $&isub_short_ua"
 echo "isub_short_max_ua = $&isub_short_max_ua"
 echo "ishort_ua = $&ishort_ua"

@@ -22,6 +22,5 @@ bsink vpp 0 i={iload}*(1-exp(-max(v(vpp),0)/0.025))
 cready ready 0 5f
 
 .ic v(vpp)=0 v(xgen.xpump.vmid)=0
-.options interp
 .tran 0.25n 10u 0 0.2n
 .end

@@ -97,6 +97,14 @@ def probe_substrate(netlist):
     return "\n".join(out), count
 
 
+def spice_number(word):
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*", word.lower())
+    if not match:
+        raise MeasurementError(f"{word!r} is not a number")
+    return float(match[1]) * scales.get(match[2], 1)
+
+
 def read_raw(path):
     """A binary ngspice rawfile of a real transient: ({name: array})."""
     data = Path(path).read_bytes()
@@ -105,12 +113,14 @@ def read_raw(path):
         raise MeasurementError(f"{path}: no binary section")
     header = data[:marker].decode(errors="replace")
     count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
-    points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
     names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:", 2)[-1], re.M)[:count]
+    # the point count in the header is written before the run and need not match what follows
     values = np.frombuffer(data[marker + 8:], dtype=np.float64)
-    if len(names) != count or values.size < count * points:
-        raise MeasurementError(f"{path}: {values.size} values for {count} vectors of {points} points")
-    table = values[:count * points].reshape(points, count)
+    if len(names) != count or values.size % count or values.size < 2 * count:
+        raise MeasurementError(f"{path}: {values.size} values do not fill rows of {count} vectors")
+    table = values.reshape(-1, count)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time falls between rows")
     return {name.lower(): table[:, k] for k, name in enumerate(names)}
 
 
@@ -144,7 +154,8 @@ def main():
     if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
         raise MeasurementError(f"ngspice failed; see {folder / 'stress_ngspice.log'}")
     wave = read_raw(folder / "stress.raw")
-    stop = float(re.search(r"(?m)^\s*\.tran\s+\S+\s+(\S+)", "\n".join(stimulus))[1].rstrip("u")) * 1e-6
+    (folder / "stress.raw").unlink()
+    stop = spice_number(re.search(r"(?m)^\s*\.tran\s+\S+\s+(\S+)", "\n".join(stimulus))[1])
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"the run stopped at {wave['time'][-1] * 1e6:.4g} us, before {stop * 1e6:.4g} us")
     zero = np.zeros_like(wave["time"])
@@ -156,16 +167,20 @@ def main():
     for path, model, terminals in devices:
         kind = next(key for key, pattern in DEVICE_CLASSES.items() if pattern.search(model))
         for (a, first), (b, second) in itertools.combinations(zip("dgsb", terminals), 2):
-            peak = float(np.max(np.abs(volts(first) - volts(second))))
-            if peak > worst.get(kind, (-1,))[0]:
-                worst[kind] = (peak, path, f"{a}{b}", model)
+            across = np.abs(volts(first) - volts(second))
+            at = int(np.argmax(across))
+            if across[at] > worst.get(kind, (-1,))[0]:
+                levels = ", ".join(f"{pin} {volts(node)[at]:.3g} V" for pin, node in zip("dgsb", terminals))
+                worst[kind] = (float(across[at]), path, f"{a}{b}", model, wave["time"][at], levels)
     current = wave[f"i(v.{name}.xpump.{PROBE})"]
     print(f"v18_max_v = {worst['v18'][0]:.5g}")
     print(f"v5_max_v = {worst['v5'][0]:.5g}")
     print(f"isub_peak_ua = {np.max(np.abs(current)) * 1e6:.5g}")
-    print(f"isub_mean_ua = {abs(np.trapz(current, wave['time'])) / wave['time'][-1] * 1e6:.5g}")
-    for kind, (peak, path, pair, model) in worst.items():
-        print(f"worst {kind}: {path} ({model.replace('sky130_fd_pr__', '')}), {pair} {peak:.4g} V")
+    print(f"isub_mean_ua = {abs(np.sum((current[1:] + current[:-1]) * np.diff(wave['time'])) / 2) / wave['time'][-1] * 1e6:.5g}")
+    for kind, (peak, path, pair, model, at, levels) in worst.items():
+        print(f"worst {kind}: {path} ({model.replace('sky130_fd_pr__', '')}), {pair} {peak:.4g} V at {at * 1e6:.4g} us ({levels})")
+    at = int(np.argmax(np.abs(current)))
+    print(f"substrate current peaks at {wave['time'][at] * 1e6:.4g} us")
     print(f"devices checked: {len(devices)}; nodes saved: {len(saved)}; substrate terminals probed: {probes}")
     return 0
 

@@ -86,13 +86,13 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l49 lab=s1b}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l50 lab=s1a}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l52 lab=pw1a}
-T {transfers the packet before cut-off at ss} 90 790 0 0 0.2 0.2 {}
+T {half the pmos width, stronger device} 90 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=Mp1a L=0.5 W=200 nf=20 mult=1 ad=29.0 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l53 lab=s1b}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l54 lab=vmid}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l55 lab=s1a}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l56 lab=nw1a}
-T {limits the stage at ss, sized for 640 uA at 18 MHz} 90 990 0 0 0.2 0.2 {}
+T {sets the cut-off at ss: 872 uA at 18 MHz, 736 uA at half width} 90 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1000 0 0 {name=Mpw1a1 L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l57 lab=vmid}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l58 lab=s1a}
@@ -204,13 +204,13 @@ C {devices/lab_pin.sym} -20 2000 0 0 {name=l133 lab=s2b}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l134 lab=s2a}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l135 lab=vmid}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l136 lab=pw2a}
-T {transfers the packet before cut-off at ss} 90 1990 0 0 0.2 0.2 {}
+T {half the pmos width, stronger device} 90 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=Mp2a L=0.5 W=200 nf=20 mult=1 ad=29.0 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l137 lab=s2b}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l138 lab=vpp}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l139 lab=s2a}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l140 lab=nw2a}
-T {limits the stage at ss, sized for 640 uA at 18 MHz} 90 2190 0 0 0.2 0.2 {}
+T {sets the cut-off at ss: 872 uA at 18 MHz, 736 uA at half width} 90 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2200 0 0 {name=Mpw2a1 L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2200 0 0 {name=l141 lab=vpp}
 C {devices/lab_pin.sym} 420 2170 0 1 {name=l142 lab=s2a}
