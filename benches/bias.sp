@@ -51,7 +51,7 @@ let phase_margin_deg = 180 + phase_deg
 let loop_gain_db = 20 * log10(dc_gain)
 print ugf_mhz phase_margin_deg loop_gain_db
 
-tran 0.2n 600n
+tran 0.2n 600n 0 0.2n
 let ion = i(vml2)
 meas tran ifinal find ion at=590n
 let settle = abs(ion / ifinal - 1)

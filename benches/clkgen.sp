@@ -25,7 +25,7 @@ xl2a vdd vss phi2p phi2n d2a drvload
 xl2b vdd vss phi2p phi2n d2b drvload
 
 .save v(clk) v(run) v(xclk.gate) v(phi1p) v(phi1n) v(phi2p) v(phi2n) v(d1a) v(d2a)
-.tran 0.02n 360n
+.tran 0.02n 360n 0 0.02n
 
 * dead time: on a rising output phiXn falls before phiXp, on a falling one phiXp rises before phiXn
 .meas tran t1nf when v(phi1n)='0.5*vdd' fall=1 td=175n

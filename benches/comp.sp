@@ -30,8 +30,8 @@ xl4 ready 0 0 vdd vdd readyl sky130_fd_sc_hd__inv_1
 .control
 save tap vref_f run ready en vpp i(vsupc)
 tran 0.1n 11u 0 0.2n
-meas tran t_rise when v(run)=0.9 fall=1
-meas tran t_fall when v(run)=0.9 rise=2
+meas tran t_rise when v(run)=0.9 fall=1 td=0.4u
+meas tran t_fall when v(run)=0.9 rise=1 td=5u
 meas tran trip_rise_v find v(tap) at=t_rise
 meas tran trip_fall_v find v(tap) at=t_fall
 meas tran ref_v find v(vref_f) at=t_rise
@@ -40,7 +40,7 @@ let offset_mv = ((trip_rise_v + trip_fall_v) / 2 - ref_v) * 1e3
 let vpp_trip_v = trip_rise_v * 19 / 7
 
 meas tran t_step when v(vpp)=3.257 rise=2
-meas tran t_out when v(run)=0.9 fall=2
+meas tran t_out when v(run)=0.9 fall=1 td=9.9u
 let delay_ns = (t_out - t_step) * 1e9
 
 meas tran t_ready when v(ready)=0.9 rise=1

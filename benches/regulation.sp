@@ -4,7 +4,7 @@
 .param iload=500e-6
 .param cload=1n
 * a light load gives limit cycles of several us, and the window needs two of them
-.param tstop={iload < 50e-6 ? 26u : 8u}
+.param tstop={iload < 50e-6 ? 36u : 8u}
 .param settle=2u
 .csparam tstop={tstop}
 .csparam settle={settle}

@@ -36,7 +36,7 @@ xl2a vdd vss phi2p phi2n d2a drvload
 xl2b vdd vss phi2p phi2n d2b drvload
 
 .save v(run) v(d1a) v(d2a)
-.tran 0.1n 1.4u
+.tran 0.1n 1.4u 0 0.1n
 
 * held: no phase output moves between 10 ns after run falls and run rising
 .meas tran s1max max v(d1a) from=611n to=801n

@@ -36,7 +36,7 @@ xl2a vdd vss phi2p phi2n d2a drvload
 xl2b vdd vss phi2p phi2n d2b drvload
 
 .save v(clk)
-.tran 0.1n 5.6u
+.tran 0.1n 5.6u 0 0.2n
 
 * 30 periods at vpp = 0 V, 20 at target once vref_f has settled
 .meas tran t0a when v(clk)='0.5*vdd' rise=1 td=1.2u
