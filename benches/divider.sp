@@ -7,24 +7,27 @@ vpp_src vpp_s 0 pwl(0 3.2 100n 3.2 102n 3.3)
 rpp vpp_s vpp 10
 xdiv vpp 0 tap tap_hi vpp_divider
 
-* comparator and vcoctl input pairs, the other side at the reference
-vr12 r12 0 1.2
-xgt vdd tap vcm 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgtr vdd r12 vcm 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibt vcm 0 5u
-xgh vdd tap_hi vch 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xghr vdd r12 vch 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibh vch 0 2u
+* loads: the comparator and vcoctl themselves, biased and enabled
+vreference vref_source 0 {vref}
+rreference vref_source vref 10k
+ven_b en_b 0 0
+xenable en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+xbias vdd 0 en vref vref_f ibias_comp ibias_ctl vpp_bias
+xcomp vdd 0 en tap vref_f ibias_comp run ready vpp_comp
+xctl vdd 0 en tap_hi vref_f ibias_ctl vctl vpp_vcoctl
+xrun run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
+xvctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cready ready 0 5f
 
 * same divider on a 1 V/us ramp, to read the lag of tap behind vpp
 vramp vpr 0 pwl(0 0 3u 3 4u 3)
 xdiv2 vpr 0 tap2 tap_hi2 vpp_divider
-xgt2 vdd tap2 vcm2 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgtr2 vdd r12 vcm2 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibt2 vcm2 0 5u
-xgh2 vdd tap_hi2 vch2 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xghr2 vdd r12 vch2 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibh2 vch2 0 2u
+xcomp2 vdd 0 en tap2 vref_f ibias_comp2 run2 ready2 vpp_comp
+xctl2 vdd 0 en tap_hi2 vref_f ibias_ctl2 vctl2 vpp_vcoctl
+xbias2 vdd 0 en vref vref_f2 ibias_comp2 ibias_ctl2 vpp_bias
+xrun2 run2 0 0 vdd vdd run2_b sky130_fd_sc_hd__inv_2
+xvctl2 vctl2 vctl2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cready2 ready2 0 5f
 
 .control
 save vpp tap tap_hi vpr tap2

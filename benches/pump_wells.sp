@@ -79,9 +79,9 @@ meas tran isub_short_a avg isub_short from=6u to=8u
 meas tran isub_short_max_a max isub_short from=6u to=8u
 meas tran ishort_a avg i(vshort) from=6u to=8u
 meas tran vpp_parked_v find v(vppa) at=8u
-let isub_parked_ua = isub_parked_a*1e6
+let isub_parked_ua = abs(isub_parked_a)*1e6
 let isub_parked_max_ua = isub_parked_max_a*1e6
-let isub_short_ua = isub_short_a*1e6
+let isub_short_ua = abs(isub_short_a)*1e6
 let isub_short_max_ua = isub_short_max_a*1e6
 let ishort_ua = ishort_a*1e6
 echo "isub_parked_ua = $&isub_parked_ua"

@@ -134,25 +134,25 @@ C {devices/lab_pin.sym} 1340 1060 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1380 1090 0 1 {name=l79 lab=a2}
 C {devices/lab_pin.sym} 1380 1060 0 1 {name=l80 lab=vdd}
 T {pass gate matches the inverter delay} 1420 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1280 0 0 {name=MPdn1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1280 0 0 {name=MPdn1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1250 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 80 1280 0 0 {name=l82 lab=phi1n}
 C {devices/lab_pin.sym} 120 1310 0 1 {name=l83 lab=h1n}
 C {devices/lab_pin.sym} 120 1280 0 1 {name=l84 lab=vdd}
-T {feedback delay sets the dead time} 160 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1280 0 0 {name=MNdn1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length: a long channel lets the phase edge kick h past the rail} 160 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1280 0 0 {name=MNdn1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1250 0 1 {name=l85 lab=h1n}
 C {devices/lab_pin.sym} 500 1280 0 0 {name=l86 lab=phi1n}
 C {devices/lab_pin.sym} 540 1310 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 540 1280 0 1 {name=l88 lab=vss}
-T {half the pmos} 580 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1280 0 0 {name=MPdm1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum length, same as the pmos} 580 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1280 0 0 {name=MPdm1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1250 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l90 lab=h1n}
 C {devices/lab_pin.sym} 960 1310 0 1 {name=l91 lab=k1n}
 C {devices/lab_pin.sym} 960 1280 0 1 {name=l92 lab=vdd}
-T {feedback delay sets the dead time} 1000 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1280 0 0 {name=MNdm1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length, slow input from the h load} 1000 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1280 0 0 {name=MNdm1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1250 0 1 {name=l93 lab=k1n}
 C {devices/lab_pin.sym} 1340 1280 0 0 {name=l94 lab=h1n}
 C {devices/lab_pin.sym} 1380 1310 0 1 {name=l95 lab=vss}
@@ -218,25 +218,25 @@ C {devices/lab_pin.sym} 500 1720 0 0 {name=l134 lab=e1p}
 C {devices/lab_pin.sym} 540 1750 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 540 1720 0 1 {name=l136 lab=vss}
 T {half the pmos} 580 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1940 0 0 {name=MPdp1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1940 0 0 {name=MPdp1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1910 0 1 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 80 1940 0 0 {name=l138 lab=phi1p}
 C {devices/lab_pin.sym} 120 1970 0 1 {name=l139 lab=h1p}
 C {devices/lab_pin.sym} 120 1940 0 1 {name=l140 lab=vdd}
-T {feedback delay sets the dead time} 160 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1940 0 0 {name=MNdp1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length: a long channel lets the phase edge kick h past the rail} 160 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1940 0 0 {name=MNdp1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1910 0 1 {name=l141 lab=h1p}
 C {devices/lab_pin.sym} 500 1940 0 0 {name=l142 lab=phi1p}
 C {devices/lab_pin.sym} 540 1970 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 540 1940 0 1 {name=l144 lab=vss}
-T {half the pmos} 580 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1940 0 0 {name=MPdq1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum length, same as the pmos} 580 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1940 0 0 {name=MPdq1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1910 0 1 {name=l145 lab=vdd}
 C {devices/lab_pin.sym} 920 1940 0 0 {name=l146 lab=h1p}
 C {devices/lab_pin.sym} 960 1970 0 1 {name=l147 lab=k1p}
 C {devices/lab_pin.sym} 960 1940 0 1 {name=l148 lab=vdd}
-T {feedback delay sets the dead time} 1000 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1940 0 0 {name=MNdq1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length, slow input from the h load} 1000 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1940 0 0 {name=MNdq1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1910 0 1 {name=l149 lab=k1p}
 C {devices/lab_pin.sym} 1340 1940 0 0 {name=l150 lab=h1p}
 C {devices/lab_pin.sym} 1380 1970 0 1 {name=l151 lab=vss}
@@ -255,17 +255,17 @@ C {devices/lab_pin.sym} 2220 1970 0 1 {name=l159 lab=b1n}
 C {devices/lab_pin.sym} 2220 1940 0 1 {name=l160 lab=vdd}
 T {parallel pmos} 2260 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2160 0 0 {name=MNn1a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2130 0 1 {name=l161 lab=b1n}
+C {devices/lab_pin.sym} 120 2130 0 1 {name=l161 lab=rn1}
 C {devices/lab_pin.sym} 80 2160 0 0 {name=l162 lab=a1}
-C {devices/lab_pin.sym} 120 2190 0 1 {name=l163 lab=rn1}
+C {devices/lab_pin.sym} 120 2190 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 120 2160 0 1 {name=l164 lab=vss}
-T {series nmos} 160 2140 0 0 0.2 0.2 {}
+T {a1 at vss, so rn1 never floats below ground} 160 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2160 0 0 {name=MNn1b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 2130 0 1 {name=l165 lab=rn1}
+C {devices/lab_pin.sym} 540 2130 0 1 {name=l165 lab=b1n}
 C {devices/lab_pin.sym} 500 2160 0 0 {name=l166 lab=k1p}
-C {devices/lab_pin.sym} 540 2190 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 540 2190 0 1 {name=l167 lab=rn1}
 C {devices/lab_pin.sym} 540 2160 0 1 {name=l168 lab=vss}
-T {series nmos} 580 2140 0 0 0.2 0.2 {}
+T {late input next to the output} 580 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 2160 0 0 {name=MPn11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2130 0 1 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 920 2160 0 0 {name=l170 lab=b1n}
@@ -302,25 +302,25 @@ C {devices/lab_pin.sym} 500 2380 0 0 {name=l190 lab=e1n}
 C {devices/lab_pin.sym} 540 2410 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 540 2380 0 1 {name=l192 lab=vss}
 T {half the pmos} 580 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2600 0 0 {name=MPdn2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2600 0 0 {name=MPdn2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2570 0 1 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 80 2600 0 0 {name=l194 lab=phi2n}
 C {devices/lab_pin.sym} 120 2630 0 1 {name=l195 lab=h2n}
 C {devices/lab_pin.sym} 120 2600 0 1 {name=l196 lab=vdd}
-T {feedback delay sets the dead time} 160 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2600 0 0 {name=MNdn2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length: a long channel lets the phase edge kick h past the rail} 160 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2600 0 0 {name=MNdn2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2570 0 1 {name=l197 lab=h2n}
 C {devices/lab_pin.sym} 500 2600 0 0 {name=l198 lab=phi2n}
 C {devices/lab_pin.sym} 540 2630 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 540 2600 0 1 {name=l200 lab=vss}
-T {half the pmos} 580 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 2600 0 0 {name=MPdm2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum length, same as the pmos} 580 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2600 0 0 {name=MPdm2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2570 0 1 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 920 2600 0 0 {name=l202 lab=h2n}
 C {devices/lab_pin.sym} 960 2630 0 1 {name=l203 lab=k2n}
 C {devices/lab_pin.sym} 960 2600 0 1 {name=l204 lab=vdd}
-T {feedback delay sets the dead time} 1000 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 2600 0 0 {name=MNdm2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length, slow input from the h load} 1000 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2600 0 0 {name=MNdm2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2570 0 1 {name=l205 lab=k2n}
 C {devices/lab_pin.sym} 1340 2600 0 0 {name=l206 lab=h2n}
 C {devices/lab_pin.sym} 1380 2630 0 1 {name=l207 lab=vss}
@@ -386,25 +386,25 @@ C {devices/lab_pin.sym} 500 3040 0 0 {name=l246 lab=e2p}
 C {devices/lab_pin.sym} 540 3070 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 540 3040 0 1 {name=l248 lab=vss}
 T {half the pmos} 580 3020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3260 0 0 {name=MPdp2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3260 0 0 {name=MPdp2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 3230 0 1 {name=l249 lab=vdd}
 C {devices/lab_pin.sym} 80 3260 0 0 {name=l250 lab=phi2p}
 C {devices/lab_pin.sym} 120 3290 0 1 {name=l251 lab=h2p}
 C {devices/lab_pin.sym} 120 3260 0 1 {name=l252 lab=vdd}
-T {feedback delay sets the dead time} 160 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3260 0 0 {name=MNdp2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length: a long channel lets the phase edge kick h past the rail} 160 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3260 0 0 {name=MNdp2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 3230 0 1 {name=l253 lab=h2p}
 C {devices/lab_pin.sym} 500 3260 0 0 {name=l254 lab=phi2p}
 C {devices/lab_pin.sym} 540 3290 0 1 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 540 3260 0 1 {name=l256 lab=vss}
-T {half the pmos} 580 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 3260 0 0 {name=MPdq2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum length, same as the pmos} 580 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3260 0 0 {name=MPdq2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 3230 0 1 {name=l257 lab=vdd}
 C {devices/lab_pin.sym} 920 3260 0 0 {name=l258 lab=h2p}
 C {devices/lab_pin.sym} 960 3290 0 1 {name=l259 lab=k2p}
 C {devices/lab_pin.sym} 960 3260 0 1 {name=l260 lab=vdd}
-T {feedback delay sets the dead time} 1000 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 3260 0 0 {name=MNdq2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum length, slow input from the h load} 1000 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 3260 0 0 {name=MNdq2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 3230 0 1 {name=l261 lab=k2p}
 C {devices/lab_pin.sym} 1340 3260 0 0 {name=l262 lab=h2p}
 C {devices/lab_pin.sym} 1380 3290 0 1 {name=l263 lab=vss}
@@ -423,17 +423,17 @@ C {devices/lab_pin.sym} 2220 3290 0 1 {name=l271 lab=b2n}
 C {devices/lab_pin.sym} 2220 3260 0 1 {name=l272 lab=vdd}
 T {parallel pmos} 2260 3240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 3480 0 0 {name=MNn2a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3450 0 1 {name=l273 lab=b2n}
+C {devices/lab_pin.sym} 120 3450 0 1 {name=l273 lab=rn2}
 C {devices/lab_pin.sym} 80 3480 0 0 {name=l274 lab=a2}
-C {devices/lab_pin.sym} 120 3510 0 1 {name=l275 lab=rn2}
+C {devices/lab_pin.sym} 120 3510 0 1 {name=l275 lab=vss}
 C {devices/lab_pin.sym} 120 3480 0 1 {name=l276 lab=vss}
-T {series nmos} 160 3460 0 0 0.2 0.2 {}
+T {a2 at vss, so rn2 never floats below ground} 160 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3480 0 0 {name=MNn2b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 3450 0 1 {name=l277 lab=rn2}
+C {devices/lab_pin.sym} 540 3450 0 1 {name=l277 lab=b2n}
 C {devices/lab_pin.sym} 500 3480 0 0 {name=l278 lab=k2p}
-C {devices/lab_pin.sym} 540 3510 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 540 3510 0 1 {name=l279 lab=rn2}
 C {devices/lab_pin.sym} 540 3480 0 1 {name=l280 lab=vss}
-T {series nmos} 580 3460 0 0 0.2 0.2 {}
+T {late input next to the output} 580 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 3480 0 0 {name=MPn21 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 3450 0 1 {name=l281 lab=vdd}
 C {devices/lab_pin.sym} 920 3480 0 0 {name=l282 lab=b2n}
@@ -486,3 +486,51 @@ C {devices/capa.sym} 1360 3920 0 0 {name=Cw4 m=1 value=50f footprint=1206 device
 C {devices/lab_pin.sym} 1360 3890 0 1 {name=l311 lab=phi2n}
 C {devices/lab_pin.sym} 1360 3950 0 1 {name=l312 lab=vss}
 T {route to the pump drivers} 1420 3900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4140 0 0 {name=MCh1n L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 4140 0 0 {name=l313 lab=h1n}
+C {devices/lab_pin.sym} 120 4110 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 120 4170 0 1 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 120 4140 0 1 {name=l316 lab=vss}
+T {gate load sets the dead time} 160 4120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4140 0 0 {name=MCh1p L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 4140 0 0 {name=l317 lab=h1p}
+C {devices/lab_pin.sym} 540 4110 0 1 {name=l318 lab=vss}
+C {devices/lab_pin.sym} 540 4170 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 540 4140 0 1 {name=l320 lab=vss}
+T {gate load sets the dead time} 580 4120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 4140 0 0 {name=MCh2n L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 4140 0 0 {name=l321 lab=h2n}
+C {devices/lab_pin.sym} 960 4110 0 1 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 960 4170 0 1 {name=l323 lab=vss}
+C {devices/lab_pin.sym} 960 4140 0 1 {name=l324 lab=vss}
+T {gate load sets the dead time} 1000 4120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 4140 0 0 {name=MCh2p L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4140 0 0 {name=l325 lab=h2p}
+C {devices/lab_pin.sym} 1380 4110 0 1 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 1380 4170 0 1 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 1380 4140 0 1 {name=l328 lab=vss}
+T {gate load sets the dead time} 1420 4120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 4360 0 0 {name=MCk1n L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 4360 0 0 {name=l329 lab=k1n}
+C {devices/lab_pin.sym} 120 4330 0 1 {name=l330 lab=vdd}
+C {devices/lab_pin.sym} 120 4390 0 1 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 120 4360 0 1 {name=l332 lab=vdd}
+T {holds k1n low against the stack it gates} 160 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4360 0 0 {name=MCk1p L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 4360 0 0 {name=l333 lab=k1p}
+C {devices/lab_pin.sym} 540 4330 0 1 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 540 4390 0 1 {name=l335 lab=vss}
+C {devices/lab_pin.sym} 540 4360 0 1 {name=l336 lab=vss}
+T {holds k1p high against the stack it gates} 580 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 4360 0 0 {name=MCk2n L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 4360 0 0 {name=l337 lab=k2n}
+C {devices/lab_pin.sym} 960 4330 0 1 {name=l338 lab=vdd}
+C {devices/lab_pin.sym} 960 4390 0 1 {name=l339 lab=vdd}
+C {devices/lab_pin.sym} 960 4360 0 1 {name=l340 lab=vdd}
+T {holds k2n low against the stack it gates} 1000 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 4360 0 0 {name=MCk2p L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4360 0 0 {name=l341 lab=k2p}
+C {devices/lab_pin.sym} 1380 4330 0 1 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 1380 4390 0 1 {name=l343 lab=vss}
+C {devices/lab_pin.sym} 1380 4360 0 1 {name=l344 lab=vss}
+T {holds k2p high against the stack it gates} 1420 4340 0 0 0.2 0.2 {}

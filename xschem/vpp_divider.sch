@@ -85,10 +85,10 @@ C {sky130_fd_pr/res_high_po.sym} 1000 700 0 0 {name=R19 W=0.35 L=86.3 model=res_
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l55 lab=vpp}
 C {devices/lab_pin.sym} 1000 730 0 0 {name=l56 lab=n18}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 700 0 0 {name=Ctop model=cap_mim_m3_1 W=7.69 L=7.69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 700 0 0 {name=Ctop model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 670 0 0 {name=l58 lab=vpp}
 C {devices/lab_pin.sym} 1300 730 0 0 {name=l59 lab=tap_hi}
-T {equal RC on each section, with the tap loads} 1330 640 0 0 0.2 0.2 {}
+T {equal RC on each section, trimmed on the divider bench with the real comparator and vcoctl as loads} 1330 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=Cmid model=cap_mim_m3_1 W=22.17 L=22.17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 670 0 0 {name=l60 lab=tap_hi}
 C {devices/lab_pin.sym} 1600 730 0 0 {name=l61 lab=tap}
