@@ -133,7 +133,7 @@ def main():
     (folder / "stress_cells.spice").write_text(netlist)
     root = Path.cwd()
     top = (root / "spice" / "vpp_gen.spice").read_text()
-    stimulus = (root / "benches" / "stress.sp").read_text().splitlines()[1:]
+    stimulus = (root / (sys.argv[1] if len(sys.argv) > 1 else "benches/stress.sp")).read_text().splitlines()[1:]
     stimulus = [line for line in stimulus if not re.match(r"\s*\.(include|end)\b", line, re.I)]
     parts = subcircuits(logical_lines(netlist + "\n" + top))
     instances = [element(words) for words in map(str.split, logical_lines("\n".join(stimulus)))
@@ -163,12 +163,15 @@ def main():
     def volts(node):
         return zero if node in ("0", "gnd") else wave[f"v({node})"] if f"v({node})" in wave else wave[node]
 
-    worst = {}
+    worst, per_cell = {}, {}
     for path, model, terminals in devices:
         kind = next(key for key, pattern in DEVICE_CLASSES.items() if pattern.search(model))
         for (a, first), (b, second) in itertools.combinations(zip("dgsb", terminals), 2):
             across = np.abs(volts(first) - volts(second))
             at = int(np.argmax(across))
+            cell = f"{kind} {path.rsplit('.', 1)[0]}"
+            if across[at] > per_cell.get(cell, (-1,))[0]:
+                per_cell[cell] = (float(across[at]), path, f"{a}{b}")
             if across[at] > worst.get(kind, (-1,))[0]:
                 levels = ", ".join(f"{pin} {volts(node)[at]:.3g} V" for pin, node in zip("dgsb", terminals))
                 worst[kind] = (float(across[at]), path, f"{a}{b}", model, wave["time"][at], levels)
@@ -179,6 +182,8 @@ def main():
     print(f"isub_mean_ua = {abs(np.sum((current[1:] + current[:-1]) * np.diff(wave['time'])) / 2) / wave['time'][-1] * 1e6:.5g}")
     for kind, (peak, path, pair, model, at, levels) in worst.items():
         print(f"worst {kind}: {path} ({model.replace('sky130_fd_pr__', '')}), {pair} {peak:.4g} V at {at * 1e6:.4g} us ({levels})")
+    for cell, (peak, path, pair) in sorted(per_cell.items()):
+        print(f"worst in {cell}: {path}, {pair} {peak:.4g} V")
     at = int(np.argmax(np.abs(current)))
     print(f"substrate current peaks at {wave['time'][at] * 1e6:.4g} us")
     print(f"devices checked: {len(devices)}; nodes saved: {len(saved)}; substrate terminals probed: {probes}")

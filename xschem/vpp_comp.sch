@@ -285,3 +285,9 @@ C {devices/capa.sym} 1300 1700 0 0 {name=Cwrun m=1 value=10f footprint=1206 devi
 C {devices/lab_pin.sym} 1300 1670 0 0 {name=l197 lab=run}
 C {devices/lab_pin.sym} 1300 1730 0 0 {name=l198 lab=vss}
 T {route} 1340 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2000 0 0 {name=Mhcap L=5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2000 0 0 {name=l900 lab=hs}
+C {devices/lab_pin.sym} 1320 1970 0 1 {name=l901 lab=vss}
+C {devices/lab_pin.sym} 1320 2000 0 1 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 1320 2030 0 1 {name=l903 lab=vss}
+T {0.2 pF on hs: both steering switches are off as en rises, and the channel charge of Mhyst would lift hs by volts} 1400 1990 0 0 0.2 0.2 {}
