@@ -29,3 +29,56 @@ Comparator current with en low
    The first comparator drew about 45 nA with en low because its ibias and load nodes floated. Pull-downs,
    pull-ups and a source switch in the second stage remove it. What remains at ff and 85 C (about 250 nA) is
    leakage of minimum-length logic gates.
+
+Comparator offset from its loads
+   The first comparator's offset spread was 5.5 mV (sigma at the tap) over eight mismatch samples, which left
+   vpp_low 4 mV inside its limit at tt. The small pfet_01v8_lvt diode loads and the second pair set most of it,
+   not the input pair. A preamp with res_high_po loads (no threshold mismatch in the loads) now leads the old
+   first stage, and the sigma fell to 1.6 mV. The hysteresis is a 0.1 uA current steered into the preamp.
+
+Comparator start-up glitch
+   With en low the second-stage mirror gate floated to vdd, so at en rising the output stage pulled o2 low for
+   about 20 ns and set ready falsely. A pull-down (Md2off) holds that gate low while en is low.
+
+Hysteresis node lifted at en rising
+   At en rising both steering switches of the hysteresis current are cut off, because the preamp outputs still
+   sit at vdd, and the channel charge of the long (L = 18 um) current source lifted the isolated node hs to 7 V
+   at tt and 9 V at ff. A 0.2 pF gate capacitor on hs holds it.
+
+Divider compensation against the new comparator
+   The preamp's larger input pair added gate capacitance on tap, and a 40 mV step of VPP reached only 34 mV at
+   the tap at first, the rest creeping in over 300 ns. The top MIM of the divider was trimmed (7.69 to 8.7 um
+   square) on the divider bench, which now loads the taps with the real comparator and vcoctl. The tap settles
+   within 1 % in 9 ns at tt and its error 10 ns after a step is within 5 % at ss and ff.
+
+Boost mirror short at ss
+   With the planned 8:1 boost mirror the VCO reached only 41 to 44 MHz at ss with VPP at 0 V, because the ring
+   frequency grows more slowly than its current. The mirror is 12:1 (I_boost = 2.4 I_lo), which gives 52 MHz.
+
+Kit's p-well to deep n-well diode stops ngspice
+   With the pw2dn diodes in the pump the transient's start hung for over 10 minutes or ended with "Timestep too
+   small". Their model's series resistance (900e-12 over the area in um2) leaves about 1e-12 Ohm behind a
+   floating anode. The diodes stay drawn in the schematic and are left out of the netlist, and the npn collector
+   junctions of the same p-wells stand for that junction in simulation. This is an open item.
+
+Floating wells at the start of a run
+   A p-well floats while its flying node equals the stage input, which slowed the first pump runs. Benches that
+   start the pump near steady state preset the wells with the flying nodes.
+
+Delay inverters kicked past the rails
+   The long-channel (L = 0.5 um) inverters in the dead-time loops of the clock generator were kicked about
+   0.2 V past the rails by the fast phase edges. They are minimum length now, and MOS capacitors set the delay.
+
+False stress from a loose charge tolerance
+   The first stress run reported 3.2 V across a clock-generator PMOS whose inner stack node rang to -1.2 V. With
+   ngspice's default charge tolerance (10 fC) a 0.2 ns step never shrinks on nodes of a few fF, and the
+   trapezoidal rule rings there. A run with a 0.02 ns maximum step did not show it. The stress run sets
+   chgtol = 1e-16, which removes the ringing at the same step and run time.
+
+Light-load limit cycle longer than the run
+   At ss and 10 uA one mismatch sample's limit cycle lasted 8.5 us, so a 26 us run held only one whole cycle
+   after settling and the figures could not be taken. The light-load run is 36 us.
+
+Idle run without a whole limit cycle
+   With no load a limit cycle lasts about 28 us at tt, so the first 60 us idle run held no whole cycle after the
+   preset decayed. The idle run starts VPP just above the trip point and lasts 150 us.

@@ -35,12 +35,36 @@ stages suit 1.8 V, and the switches are 5 V devices in isolated wells.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire and bottom-plate loads); no block
-is drawn yet and no model exists yet. Each was printed by `signoff sim signoff/vpp.toml BENCH --corner C`
-on the sources of this revision. The whole sign-off run's table is written to
-`build/signoff/vpp/spec/table.md` by `make check`.
+Every figure below is from the schematic (xschem netlists with estimated wire and bottom-plate loads). No block
+is drawn yet and the model is not built yet. The whole sign-off run writes its own table to
+`build/signoff/vpp/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| function (VPP after the ramp) | 3.168 to 3.432 V | 3.269 | 3.262 | 3.278 |
+| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.21 | 2.68 | 0.74 |
+| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.223 | 3.216 | 3.224 |
+| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.310 | 3.310 | 3.332 |
+| ripple at 500 uA | at most 120 mV | 42.5 | 28.9 | 57.3 |
+| efficiency at 200 uA | at least 35 % | 52.8 | 58.4 | 45.9 |
+| vco_fast, VPP at 0 V | at least 40 MHz | 62.9 | 51.9 | 70.4 |
+| vco_target, VPP at 3.3 V | 15 to 28 MHz | 22.1 | 18.6 | 22.8 |
+| idle supply current, no load | at most 80 uA (tt) | 60.7 | | |
+| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 2.07 (missed) | 1.97 | 2.33 (missed) |
+| bias_stability, phase margin | at least 45 deg | 75.8 | 77.9 | 73.8 |
+| startup, en to the first full pump clock | at most 100 ns | 56.0 | 82.5 | 37.8 |
+| model_ramp | at most 15 % | no model yet | | |
+| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.472 | | |
+| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.946 | | |
+
+The project's own rows hold too: the pump alone gives 872, 1465 and 2042 uA at 3.3 V on an 18 MHz clock
+(ss, tt, ff), the largest voltage on a 5 V switch is 3.80 V, the mean substrate current is at most 0.36 uA on a
+ramp and 1.6 uA with VPP shorted, and the dead time of the final drivers is at least 0.52 ns.
+
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors high, capacitors low) and ff (1.98 V, 85 C,
+resistors low, capacitors high). The figures came from `signoff sim signoff/vpp.toml BENCH --corner C`, one
+bench and corner at a time (regulation with `--samples 8`), on the sources of the revision that added this
+table. What is still open, with its reason, is listed in `signoff/pending`.
 
 ## Use
 
