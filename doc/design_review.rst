@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, each working concrete cases by hand
+Before design work the plan was checked against the specification by working concrete cases by hand
 (headroom, range, stability, start-up, budgets and CPU time). A second reading of the plan added the last row.
 Every finding below changed the plan or a bench. No limit of the specification was eased.
 
