@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .figures import mean_over
+from .waveform import MeasurementError, require_complete
 
 DEVICE_CLASSES = {"v18": re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$"), "v5": re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")}
 # the substrate is the first terminal of both: the ps2dn diode's anode and the vertical pnp's collector
@@ -155,9 +156,7 @@ def main():
         raise MeasurementError(f"ngspice failed; see {folder / 'stress_ngspice.log'}")
     wave = read_raw(folder / "stress.raw")
     (folder / "stress.raw").unlink()
-    stop = spice_number(re.search(r"(?m)^\s*\.tran\s+\S+\s+(\S+)", "\n".join(stimulus))[1])
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise MeasurementError(f"the run stopped at {wave['time'][-1] * 1e6:.4g} us, before {stop * 1e6:.4g} us")
+    require_complete(wave, spice_number(re.search(r"(?m)^\s*\.tran\s+\S+\s+(\S+)", "\n".join(stimulus))[1]), "stress.raw")
     zero = np.zeros_like(wave["time"])
 
     def volts(node):
@@ -179,7 +178,7 @@ def main():
     print(f"v18_max_v = {worst['v18'][0]:.5g}")
     print(f"v5_max_v = {worst['v5'][0]:.5g}")
     print(f"isub_peak_ua = {np.max(np.abs(current)) * 1e6:.5g}")
-    print(f"isub_mean_ua = {abs(np.sum((current[1:] + current[:-1]) * np.diff(wave['time'])) / 2) / wave['time'][-1] * 1e6:.5g}")
+    print(f"isub_mean_ua = {abs(mean_over(wave['time'], current, wave['time'][0], wave['time'][-1])) * 1e6:.5g}")
     for kind, (peak, path, pair, model, at, levels) in worst.items():
         print(f"worst {kind}: {path} ({model.replace('sky130_fd_pr__', '')}), {pair} {peak:.4g} V at {at * 1e6:.4g} us ({levels})")
     for cell, (peak, path, pair) in sorted(per_cell.items()):
