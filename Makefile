@@ -5,7 +5,7 @@ CONFIG ?= signoff/vpp.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists sim check signoff test clean
+.PHONY: all netlists sim check signoff test crossings clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ sim: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# the crossings of the specification's ranges, outside CI
+crossings: netlists
+	signoff run crossings/vpp_crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
