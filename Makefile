@@ -1,4 +1,4 @@
-CELLS := vpp_bias vpp_divider vpp_comp vpp_vcoctl vpp_vco vpp_clkgen vpp_pump
+CELLS := vpp_bias vpp_divider vpp_comp vpp_vcoctl vpp_vco vpp_clkgen vpp_pump vpp_pump_wells
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG ?= signoff/vpp.toml

@@ -26,15 +26,17 @@ x2p2 b2p 0 0 vclk vclk phi2p sky130_fd_sc_hd__inv_16
 x2n1 s2n 0 0 vclk vclk b2n sky130_fd_sc_hd__inv_4
 x2n2 b2n 0 0 vclk vclk phi2n sky130_fd_sc_hd__inv_16
 
-xpump vdd 0 phi1p phi1n phi2p phi2n vpp vpp_pump
+xpump vdd 0 phi1p phi1n phi2p phi2n vpp s1a s1b s2a s2b vmid nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw2b dnw2
++ vpp_pump
+xwells vdd 0 vmid vpp s1a s1b s2a s2b nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw2b dnw2 vpp_pump_wells
 
 * start near steady state, phase 2 driven high
-.ic v(xpump.vmid)={vmid_ic} v(xpump.s1a)={vdd} v(xpump.s1b)={vmid_ic+0.3}
-+ v(xpump.s2a)={vpp_hold+0.3} v(xpump.s2b)={vmid_ic}
+.ic v(vmid)={vmid_ic} v(s1a)={vdd} v(s1b)={vmid_ic+0.3}
++ v(s2a)={vpp_hold+0.3} v(s2b)={vmid_ic}
 + v(xpump.d1a)=0 v(xpump.d2b)=0 v(xpump.d1b)={vdd} v(xpump.d2a)={vdd}
-+ v(xpump.pw1a)={vdd} v(xpump.pw1b)={vdd} v(xpump.pw2a)={vmid_ic} v(xpump.pw2b)={vmid_ic}
-+ v(xpump.nw1a)={vmid_ic} v(xpump.nw1b)={vmid_ic+0.3} v(xpump.nw2a)={vpp_hold+0.3} v(xpump.nw2b)={vpp_hold}
-+ v(xpump.dnw1)={vmid_ic} v(xpump.dnw2)={vpp_hold}
++ v(pw1a)={vdd} v(pw1b)={vdd} v(pw2a)={vmid_ic} v(pw2b)={vmid_ic}
++ v(nw1a)={vmid_ic} v(nw1b)={vmid_ic+0.3} v(nw2a)={vpp_hold+0.3} v(nw2b)={vpp_hold}
++ v(dnw1)={vmid_ic} v(dnw2)={vpp_hold}
 
 .tran 0.1n {60*period} 0 50p
 

@@ -19,7 +19,9 @@ xa2p1 park2 0 0 vclk vclk a2p sky130_fd_sc_hd__inv_4
 xa2p2 a2p 0 0 vclk vclk pa2p sky130_fd_sc_hd__inv_16
 xa2n1 park2 0 0 vclk vclk a2n sky130_fd_sc_hd__inv_4
 xa2n2 a2n 0 0 vclk vclk pa2n sky130_fd_sc_hd__inv_16
-xa vdd 0 pa1p pa1n pa2p pa2n vppa vpp_pump
+xa vdd 0 pa1p pa1n pa2p pa2n vppa as1a as1b as2a as2b avmid anw1a anw1b apw1a apw1b adnw1 anw2a anw2b apw2a apw2b adnw2
++ vpp_pump
+xaw vdd 0 avmid vppa as1a as1b as2a as2b anw1a anw1b apw1a apw1b adnw1 anw2a anw2b apw2a apw2b adnw2 vpp_pump_wells
 cvppa vppa 0 1n
 * the sink fades out below 0.1 V
 bsink vppa 0 i={iload}*min(1, max(v(vppa), 0)/0.1)
@@ -37,42 +39,50 @@ xb2p1 s2p 0 0 vclk vclk b2p sky130_fd_sc_hd__inv_4
 xb2p2 b2p 0 0 vclk vclk pb2p sky130_fd_sc_hd__inv_16
 xb2n1 s2n 0 0 vclk vclk b2n sky130_fd_sc_hd__inv_4
 xb2n2 b2n 0 0 vclk vclk pb2n sky130_fd_sc_hd__inv_16
-xb vdd 0 pb1p pb1n pb2p pb2n vppb vpp_pump
+xb vdd 0 pb1p pb1n pb2p pb2n vppb bs1a bs1b bs2a bs2b bvmid bnw1a bnw1b bpw1a bpw1b bdnw1 bnw2a bnw2b bpw2a bpw2b bdnw2
++ vpp_pump
+xbw vdd 0 bvmid vppb bs1a bs1b bs2a bs2b bnw1a bnw1b bpw1a bpw1b bdnw1 bnw2a bnw2b bpw2a bpw2b bdnw2 vpp_pump_wells
 vshort vppb short 0
 rshort short 0 10
 
 * parked pump starts regulated, shorted pump starts discharged
-.ic v(vppa)=3.3 v(xa.vmid)={vmid_ic} v(xa.s1a)={vmid_ic+0.3} v(xa.s1b)={vdd}
-+ v(xa.s2a)={vmid_ic} v(xa.s2b)=3.6
+.ic v(vppa)=3.3 v(avmid)={vmid_ic} v(as1a)={vmid_ic+0.3} v(as1b)={vdd}
++ v(as2a)={vmid_ic} v(as2b)=3.6
 + v(xa.d1a)={vdd} v(xa.d2b)={vdd} v(xa.d1b)=0 v(xa.d2a)=0
-+ v(xa.pw1a)={vdd} v(xa.pw1b)={vdd} v(xa.pw2a)={vmid_ic} v(xa.pw2b)={vmid_ic}
-+ v(xa.nw1a)={vmid_ic+0.3} v(xa.nw1b)={vmid_ic} v(xa.nw2a)=3.3 v(xa.nw2b)=3.6
-+ v(xa.dnw1)={vmid_ic} v(xa.dnw2)=3.3
-.ic v(xb.vmid)={vdd} v(xb.s1a)={vdd} v(xb.s1b)={vdd} v(xb.s2a)={vdd} v(xb.s2b)={vdd}
++ v(apw1a)={vdd} v(apw1b)={vdd} v(apw2a)={vmid_ic} v(apw2b)={vmid_ic}
++ v(anw1a)={vmid_ic+0.3} v(anw1b)={vmid_ic} v(anw2a)=3.3 v(anw2b)=3.6
++ v(adnw1)={vmid_ic} v(adnw2)=3.3
+.ic v(bvmid)={vdd} v(bs1a)={vdd} v(bs1b)={vdd} v(bs2a)={vdd} v(bs2b)={vdd}
 + v(xb.d1a)=0 v(xb.d2b)=0 v(xb.d1b)={vdd} v(xb.d2a)={vdd}
-+ v(xb.pw1a)={vdd} v(xb.pw1b)={vdd} v(xb.pw2a)=0 v(xb.pw2b)=0
-+ v(xb.nw1a)={vdd} v(xb.nw1b)={vdd} v(xb.nw2a)={vdd} v(xb.nw2b)={vdd}
-+ v(xb.dnw1)={vdd} v(xb.dnw2)={vdd}
++ v(bpw1a)={vdd} v(bpw1b)={vdd} v(bpw2a)=0 v(bpw2b)=0
++ v(bnw1a)={vdd} v(bnw1b)={vdd} v(bnw2a)={vdd} v(bnw2b)={vdd}
++ v(bdnw1)={vdd} v(bdnw2)={vdd}
 
 .tran 0.1n 8u 0 50p
 
 .control
 save v(vppa) i(vshort)
-+ @d.xa.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xa.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-+ @q.xa.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xa.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-+ @q.xa.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xa.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-+ @d.xb.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xb.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-+ @q.xb.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xb.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-+ @q.xb.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xb.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @d.xaw.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xaw.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ @q.xaw.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xaw.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xaw.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xaw.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xaw.xqo1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xaw.xqo1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xaw.xqo2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xaw.xqo2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @d.xbw.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xbw.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ @q.xbw.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xbw.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xbw.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xbw.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xbw.xqo1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xbw.xqo1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xbw.xqo2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xbw.xqo2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 run
 
 * current into the substrate: pnp collectors and deep n-well junctions
-let isub_parked = -(@d.xa.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xa.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-+ + @q.xa.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xa.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-+ + @q.xa.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xa.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
-let isub_short = -(@d.xb.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xb.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-+ + @q.xb.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xb.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-+ + @q.xb.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xb.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+let isub_parked = -(@d.xaw.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xaw.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ + @q.xaw.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xaw.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xaw.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xaw.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xaw.xqo1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xaw.xqo1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xaw.xqo2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xaw.xqo2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+let isub_short = -(@d.xbw.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] + @d.xbw.xddn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
++ + @q.xbw.xqp1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqp1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xbw.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xbw.xqo1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqo1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ + @q.xbw.xqo2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqo2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
 meas tran isub_parked_a avg isub_parked from=0 to=8u
 meas tran isub_parked_max_a max isub_parked from=0 to=8u
 meas tran isub_short_a avg isub_short from=6u to=8u

@@ -2,9 +2,9 @@ vco frequency with vpp at 0 V and at target
 
 * final driver of one flying capacitor, as in the pump
 .subckt drvload vdd vss p n out
-xp out p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=240 nf=24 ad=34.8 as=38.28 pd=246.96 ps=271.66
-xn out n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12
-xc out vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1
+xp out p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.001208 nrs=0.001208
+xn out n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.002417 nrs=0.002417
+xc out vss sky130_fd_pr__cap_mim_m3_1 W=30 L=28 MF=30 m=30
 .ends
 
 vsup vdd 0 {vdd}

@@ -11,6 +11,21 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=phi1n}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=phi2p}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=phi2n}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=vpp}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=s1a}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=s1b}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=s2a}
+C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=s2b}
+C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vmid}
+C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=nw1a}
+C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=nw1b}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=pw1a}
+C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=pw1b}
+C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=dnw1}
+C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=nw2a}
+C {devices/iopin.sym} -400 720 0 0 {name=p19 lab=nw2b}
+C {devices/iopin.sym} -400 760 0 0 {name=p20 lab=pw2a}
+C {devices/iopin.sym} -400 800 0 0 {name=p21 lab=pw2b}
+C {devices/iopin.sym} -400 840 0 0 {name=p22 lab=dnw2}
 T {final drivers and flying capacitors} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mdp1a L=0.15 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=phi1p}
@@ -24,14 +39,10 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l6 lab=d1a}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {half the pmos width} 90 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=Cf1a model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=Cf1a model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l9 lab=s1a}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l10 lab=d1a}
-T {50 pF nominal, 45 pF at cap low} 360 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 300 0 0 {name=Cbp1a m=1 value=0.46p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 270 0 1 {name=l11 lab=d1a}
-C {devices/lab_pin.sym} 300 330 0 1 {name=l12 lab=vss}
-T {metal 3 plate to substrate, 25673 um2 at 12.4 aF/um2 and 3391 um at 41 aF/um} 360 290 0 0 0.2 0.2 {}
+T {50 pF nominal, 45 pF at cap low, 5 x 6 units of 30 x 28 um} 360 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mdp2b L=0.15 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l13 lab=phi1p}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l14 lab=vdd}
@@ -42,12 +53,9 @@ C {devices/lab_pin.sym} 680 200 0 0 {name=l17 lab=phi1n}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l18 lab=d2b}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=Cf2b model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=Cf2b model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l21 lab=s2b}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l22 lab=d2b}
-C {devices/capa.sym} 1000 300 0 0 {name=Cbp2b m=1 value=0.46p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l23 lab=d2b}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=Mdp1b L=0.15 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l25 lab=phi2p}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l26 lab=vdd}
@@ -58,12 +66,9 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l29 lab=phi2n}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 lab=d1b}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=Cf1b model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=Cf1b model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 1 {name=l33 lab=s1b}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l34 lab=d1b}
-C {devices/capa.sym} 1700 300 0 0 {name=Cbp1b m=1 value=0.46p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 270 0 1 {name=l35 lab=d1b}
-C {devices/lab_pin.sym} 1700 330 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=Mdp2a L=0.15 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l37 lab=phi2p}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l38 lab=vdd}
@@ -74,12 +79,9 @@ C {devices/lab_pin.sym} 2080 200 0 0 {name=l41 lab=phi2n}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l42 lab=d2a}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=Cf2a model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=Cf2a model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 70 0 1 {name=l45 lab=s2a}
 C {devices/lab_pin.sym} 2400 130 0 1 {name=l46 lab=d2a}
-C {devices/capa.sym} 2400 300 0 0 {name=Cbp2a m=1 value=0.46p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 270 0 1 {name=l47 lab=d2a}
-C {devices/lab_pin.sym} 2400 330 0 1 {name=l48 lab=vss}
 T {stage 1, vdd to vmid} 0 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=Mn1a L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l49 lab=s1b}
@@ -115,27 +117,6 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l69 lab=s1a}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l70 lab=pw1a}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l72 lab=pw1a}
-C {sky130_fd_pr/diode.sym} 800 800 0 0 {name=Dpw1a model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
-C {devices/lab_pin.sym} 800 830 0 1 {name=l73 lab=pw1a}
-C {devices/lab_pin.sym} 800 770 0 1 {name=l74 lab=dnw1}
-T {p-well 23 x 14 um around the switch and selectors. Left out of the simulation netlist, because the model's series resistance (under 1e-11 Ohm at this area) on a floating anode stops the ngspice transient. The collector junctions of the npn pair below carry this junction in simulation.} 860 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 800 1000 0 0 {name=Qp1a model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l76 lab=nw1a}
-C {devices/lab_pin.sym} 820 970 0 1 {name=l77 lab=s1a}
-T {p+ of the flying node in its n-well, emitter area over 11.56 um2} 890 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 800 1200 0 0 {name=Qn1a1 model=npn_05v5_W1p00L2p00 m=10 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l78 lab=dnw1}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l79 lab=pw1a}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l80 lab=s1a}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l81 lab=vss}
-T {n+ of the flying node in its p-well, emitter area over 2 um2} 890 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 800 1400 0 0 {name=Qn1a2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 1 {name=l82 lab=dnw1}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l83 lab=pw1a}
-C {devices/lab_pin.sym} 820 1430 0 1 {name=l84 lab=vdd}
-C {devices/lab_pin.sym} 820 1400 0 1 {name=l85 lab=vss}
-T {n+ of the input in the same p-well} 890 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 800 0 0 {name=Mn1b L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l86 lab=s1a}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l87 lab=s1b}
@@ -166,23 +147,6 @@ C {devices/lab_pin.sym} 1780 800 0 0 {name=l106 lab=s1b}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l107 lab=pw1b}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l109 lab=pw1b}
-C {sky130_fd_pr/diode.sym} 2200 800 0 0 {name=Dpw1b model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
-C {devices/lab_pin.sym} 2200 830 0 1 {name=l110 lab=pw1b}
-C {devices/lab_pin.sym} 2200 770 0 1 {name=l111 lab=dnw1}
-C {sky130_fd_pr/pnp_05v5.sym} 2200 1000 0 0 {name=Qp1b model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1030 0 1 {name=l112 lab=vss}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l113 lab=nw1b}
-C {devices/lab_pin.sym} 2220 970 0 1 {name=l114 lab=s1b}
-C {sky130_fd_pr/npn_05v5.sym} 2200 1200 0 0 {name=Qn1b1 model=npn_05v5_W1p00L2p00 m=10 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1170 0 1 {name=l115 lab=dnw1}
-C {devices/lab_pin.sym} 2180 1200 0 0 {name=l116 lab=pw1b}
-C {devices/lab_pin.sym} 2220 1230 0 1 {name=l117 lab=s1b}
-C {devices/lab_pin.sym} 2220 1200 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/npn_05v5.sym} 2200 1400 0 0 {name=Qn1b2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1370 0 1 {name=l119 lab=dnw1}
-C {devices/lab_pin.sym} 2180 1400 0 0 {name=l120 lab=pw1b}
-C {devices/lab_pin.sym} 2220 1430 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 2220 1400 0 1 {name=l122 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 800 0 0 {name=Mdw11 L=0.5 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 800 0 0 {name=l123 lab=vmid}
 C {devices/lab_pin.sym} 2820 770 0 1 {name=l124 lab=vdd}
@@ -194,10 +158,6 @@ C {devices/lab_pin.sym} 2780 1000 0 0 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 2820 970 0 1 {name=l128 lab=vmid}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=l129 lab=dnw1}
 C {devices/lab_pin.sym} 2820 1000 0 1 {name=l130 lab=dnw1}
-C {sky130_fd_pr/diode.sym} 2800 1200 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn area=1100.0 perim=150.0 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1230 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 2800 1170 0 1 {name=l132 lab=dnw1}
-T {deep n-well 55 x 20 um holding both p-wells} 2860 1190 0 0 0.2 0.2 {}
 T {stage 2, vmid to vpp} 0 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2000 0 0 {name=Mn2a L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l133 lab=s2b}
@@ -233,27 +193,6 @@ C {devices/lab_pin.sym} 380 2000 0 0 {name=l153 lab=s2a}
 C {devices/lab_pin.sym} 420 1970 0 1 {name=l154 lab=pw2a}
 C {devices/lab_pin.sym} 420 2030 0 1 {name=l155 lab=vmid}
 C {devices/lab_pin.sym} 420 2000 0 1 {name=l156 lab=pw2a}
-C {sky130_fd_pr/diode.sym} 800 2000 0 0 {name=Dpw2a model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
-C {devices/lab_pin.sym} 800 2030 0 1 {name=l157 lab=pw2a}
-C {devices/lab_pin.sym} 800 1970 0 1 {name=l158 lab=dnw2}
-T {p-well 23 x 14 um around the switch and selectors. Left out of the simulation netlist, because the model's series resistance (under 1e-11 Ohm at this area) on a floating anode stops the ngspice transient. The collector junctions of the npn pair below carry this junction in simulation.} 860 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 800 2200 0 0 {name=Qp2a model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2230 0 1 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 780 2200 0 0 {name=l160 lab=nw2a}
-C {devices/lab_pin.sym} 820 2170 0 1 {name=l161 lab=s2a}
-T {p+ of the flying node in its n-well, emitter area over 11.56 um2} 890 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 800 2400 0 0 {name=Qn2a1 model=npn_05v5_W1p00L2p00 m=10 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2370 0 1 {name=l162 lab=dnw2}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l163 lab=pw2a}
-C {devices/lab_pin.sym} 820 2430 0 1 {name=l164 lab=s2a}
-C {devices/lab_pin.sym} 820 2400 0 1 {name=l165 lab=vss}
-T {n+ of the flying node in its p-well, emitter area over 2 um2} 890 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 800 2600 0 0 {name=Qn2a2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2570 0 1 {name=l166 lab=dnw2}
-C {devices/lab_pin.sym} 780 2600 0 0 {name=l167 lab=pw2a}
-C {devices/lab_pin.sym} 820 2630 0 1 {name=l168 lab=vmid}
-C {devices/lab_pin.sym} 820 2600 0 1 {name=l169 lab=vss}
-T {n+ of the input in the same p-well} 890 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2000 0 0 {name=Mn2b L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2000 0 0 {name=l170 lab=s2a}
 C {devices/lab_pin.sym} 1420 1970 0 1 {name=l171 lab=s2b}
@@ -284,23 +223,6 @@ C {devices/lab_pin.sym} 1780 2000 0 0 {name=l190 lab=s2b}
 C {devices/lab_pin.sym} 1820 1970 0 1 {name=l191 lab=pw2b}
 C {devices/lab_pin.sym} 1820 2030 0 1 {name=l192 lab=vmid}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=l193 lab=pw2b}
-C {sky130_fd_pr/diode.sym} 2200 2000 0 0 {name=Dpw2b model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
-C {devices/lab_pin.sym} 2200 2030 0 1 {name=l194 lab=pw2b}
-C {devices/lab_pin.sym} 2200 1970 0 1 {name=l195 lab=dnw2}
-C {sky130_fd_pr/pnp_05v5.sym} 2200 2200 0 0 {name=Qp2b model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 2230 0 1 {name=l196 lab=vss}
-C {devices/lab_pin.sym} 2180 2200 0 0 {name=l197 lab=nw2b}
-C {devices/lab_pin.sym} 2220 2170 0 1 {name=l198 lab=s2b}
-C {sky130_fd_pr/npn_05v5.sym} 2200 2400 0 0 {name=Qn2b1 model=npn_05v5_W1p00L2p00 m=10 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 2370 0 1 {name=l199 lab=dnw2}
-C {devices/lab_pin.sym} 2180 2400 0 0 {name=l200 lab=pw2b}
-C {devices/lab_pin.sym} 2220 2430 0 1 {name=l201 lab=s2b}
-C {devices/lab_pin.sym} 2220 2400 0 1 {name=l202 lab=vss}
-C {sky130_fd_pr/npn_05v5.sym} 2200 2600 0 0 {name=Qn2b2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 2570 0 1 {name=l203 lab=dnw2}
-C {devices/lab_pin.sym} 2180 2600 0 0 {name=l204 lab=pw2b}
-C {devices/lab_pin.sym} 2220 2630 0 1 {name=l205 lab=vmid}
-C {devices/lab_pin.sym} 2220 2600 0 1 {name=l206 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2000 0 0 {name=Mdw21 L=0.5 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 2000 0 0 {name=l207 lab=vpp}
 C {devices/lab_pin.sym} 2820 1970 0 1 {name=l208 lab=vmid}
@@ -312,7 +234,3 @@ C {devices/lab_pin.sym} 2780 2200 0 0 {name=l211 lab=vmid}
 C {devices/lab_pin.sym} 2820 2170 0 1 {name=l212 lab=vpp}
 C {devices/lab_pin.sym} 2820 2230 0 1 {name=l213 lab=dnw2}
 C {devices/lab_pin.sym} 2820 2200 0 1 {name=l214 lab=dnw2}
-C {sky130_fd_pr/diode.sym} 2800 2400 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn area=1100.0 perim=150.0 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 2430 0 1 {name=l215 lab=vss}
-C {devices/lab_pin.sym} 2800 2370 0 1 {name=l216 lab=dnw2}
-T {deep n-well 55 x 20 um holding both p-wells} 2860 2390 0 0 0.2 0.2 {}
