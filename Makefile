@@ -5,11 +5,19 @@ CONFIG ?= signoff/vpp.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists sim check signoff test crossings clean
+.PHONY: all netlists layout sim check signoff test crossings clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vpp_pump.gds
+
+build/layout/vpp_pump.gds: layout/vpp_pump.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/vpp_pump.tcl < /dev/null
 
 # xschem comments out the top cell's .subckt lines, which plain ngspice needs
 build/netlist/%.spice: xschem/%.sch
@@ -23,8 +31,9 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/vpp_pump.toml
 
 # the crossings of the specification's ranges, outside CI
 crossings: netlists
@@ -33,8 +42,9 @@ crossings: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists
+check: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/vpp_pump.toml
 	$(PYTHON) -m pytest -q tests
 
 clean:
