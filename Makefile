@@ -13,11 +13,15 @@ netlists: $(NETLISTS)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/vpp_pump.gds
+layout: build/layout/vpp_pump.merged.spice
 
-build/layout/vpp_pump.gds: layout/vpp_pump.tcl
+build/layout/vpp_pump.gds build/layout/vpp_pump.flat.spice: layout/vpp_pump.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) layout/vpp_pump.tcl < /dev/null
+
+# the extraction that the generator's benches simulate, fingers merged
+build/layout/vpp_pump.merged.spice: build/layout/vpp_pump.flat.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # xschem comments out the top cell's .subckt lines, which plain ngspice needs
 build/netlist/%.spice: xschem/%.sch

@@ -380,6 +380,14 @@ set nw_out [expr {-$pos(sp) + [half $dev_sp] + 2.5}]
 set pos(dw) -3.2
 set reach [expr {$nw_out + 6.0}]
 
+# drawn wells of one stage, for the parasitic devices of xschem/vpp_pump_wells.sch
+set pw_w [expr {$dnw_x - 1.5 - $strip}]
+set nw_w [expr {$nw_out - $nw_in}]
+puts [format "wells: deep n-well %.1f x 22.0 um (%.0f um2, perimeter %.0f um), p-well %.1f x 19.0 um (%.0f um2, %.0f um), n-well %.1f x 19.0 um (%.0f um2, %.0f um)" \
+    [expr {2 * $dnw_x}] [expr {44.0 * $dnw_x}] [expr {4 * $dnw_x + 44.0}] \
+    $pw_w [expr {19.0 * $pw_w}] [expr {2 * $pw_w + 38.0}] \
+    $nw_w [expr {19.0 * $nw_w}] [expr {2 * $nw_w + 38.0}]]
+
 foreach stage {1 2} {
     set y $stage_y($stage)
 
@@ -484,10 +492,18 @@ stack -$link_x [tk 2 out] 3 4 1 2.0
 stack -$link_x $vpp_y 3 5 1 2.0
 rect metal5 -$edge [expr {$vpp_y - 3.0}] $edge [expr {$vpp_y + 5.0}]
 
-# port labels, and the driver outputs by name for the benches
+# port labels in the schematic's order, and the driver outputs by name for the benches
+set ports {vdd vss phi1p phi1n phi2p phi2n vpp s1a s1b s2a s2b vmid nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw2b dnw2}
 proc tag {name layer x y} {
+    global ports
     box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
     label $name c $layer
+    set index [lsearch $ports $name]
+    if {$index >= 0} {
+        select area label
+        port make [expr {$index + 1}]
+        select clear
+    }
 }
 tag vss metal2 [expr {-$edge + 2.0}] [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]
 tag vdd metal2 [expr {-$edge + 2.0}] [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}]
@@ -512,5 +528,20 @@ foreach v $vias { rect {*}$v }
 select top cell
 puts "vpp_pump bbox [box values]"
 gds write [file normalize $out/vpp_pump.gds]
-save [file normalize $out/vpp_pump]
+
+# flat extraction, capacitance only, for layout/merge_fingers.py; extracted cell by cell,
+# the switches in the deep n-wells come out as no device at all
+cd $out
+save vpp_pump
+flatten vpp_pump_flat
+load vpp_pump_flat
+extract no resistance
+extract all
+ext2spice hierarchy off
+ext2spice scale off
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice subcircuit top on
+ext2spice format ngspice
+ext2spice -o vpp_pump.flat.spice
 quit -noprompt

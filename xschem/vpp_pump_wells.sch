@@ -35,20 +35,20 @@ C {sky130_fd_pr/npn_05v5.sym} 0 400 0 0 {name=Qn1a1 model=npn_05v5_W1p00L2p00 m=
 C {devices/lab_pin.sym} 20 370 0 1 {name=l7 lab=dnw1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l8 lab=pw1a}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l9 lab=s1a}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/npn_05v5.sym} 0 600 0 0 {name=Qn1a2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l10 lab=dnw1}
+C {sky130_fd_pr/npn_05v5.sym} 0 600 0 0 {name=Qn1a2 model=npn_05v5_W1p00L2p00 m=9 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l11 lab=dnw1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l12 lab=pw1a}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/diode.sym} 0 800 0 0 {name=Dpw1a model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l14 lab=dnw1}
+C {sky130_fd_pr/diode.sym} 0 800 0 0 {name=Dpw1a model=model__parasitic__diode_pw2dn area=606.0 perim=102.0 spiceprefix=X spice_ignore=true}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l15 lab=pw1a}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l16 lab=dnw1}
-T {p+ of the flying node in its n-well, 3 emitters of 11.56 um2} 90 -10 0 0 0.2 0.2 {}
-T {p+ of the stage output in the same n-well, 3 emitters} 90 190 0 0 0.2 0.2 {}
-T {n+ of the flying node in its p-well, 10 emitters of 2 um2} 90 390 0 0 0.2 0.2 {}
-T {n+ of the stage input in the same p-well, 12 emitters} 90 590 0 0 0.2 0.2 {}
-T {left out of simulation, because the model series resistance on a floating anode stops the ngspice transient} 90 790 0 0 0.2 0.2 {}
+T {p+ of the flying node in its n-well, 31.9 um2 in 11.56 um2 emitters. The collector junctions of the two pnp (6 x 14.5 fF) repeat the 82 fF of n-well to substrate that the extraction holds.} 90 -10 0 0 0.2 0.2 {}
+T {p+ of the stage output in the same n-well, 34.8 um2} 90 190 0 0 0.2 0.2 {}
+T {n+ of the flying node in its p-well, 20.3 um2 in 2 um2 emitters. Substrate terminal on the collector: the deep n-well to substrate junction is Ddn alone.} 90 390 0 0 0.2 0.2 {}
+T {n+ of the stage input in the same p-well, 17.4 um2. The collector junctions of the two npn (19 x 16 fF) repeat the 73 fF of p-well to deep n-well that the extraction holds.} 90 590 0 0 0.2 0.2 {}
+T {p-well 31.9 x 19 um. Left out of simulation, because the model series resistance (under 1e-11 Ohm at this area) on a floating anode stops the ngspice transient.} 90 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1400 0 0 0 {name=Qp1b model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l18 lab=nw1b}
@@ -61,19 +61,19 @@ C {sky130_fd_pr/npn_05v5.sym} 1400 400 0 0 {name=Qn1b1 model=npn_05v5_W1p00L2p00
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l23 lab=dnw1}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l24 lab=pw1b}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l25 lab=s1b}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/npn_05v5.sym} 1400 600 0 0 {name=Qn1b2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l26 lab=dnw1}
+C {sky130_fd_pr/npn_05v5.sym} 1400 600 0 0 {name=Qn1b2 model=npn_05v5_W1p00L2p00 m=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l27 lab=dnw1}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l28 lab=pw1b}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 1420 600 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/diode.sym} 1400 800 0 0 {name=Dpw1b model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l30 lab=dnw1}
+C {sky130_fd_pr/diode.sym} 1400 800 0 0 {name=Dpw1b model=model__parasitic__diode_pw2dn area=606.0 perim=102.0 spiceprefix=X spice_ignore=true}
 C {devices/lab_pin.sym} 1400 830 0 1 {name=l31 lab=pw1b}
 C {devices/lab_pin.sym} 1400 770 0 1 {name=l32 lab=dnw1}
-C {sky130_fd_pr/diode.sym} 2800 0 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn area=1100.0 perim=150.0 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2800 0 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn area=1755.0 perim=204.0 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 30 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 2800 -30 0 1 {name=l34 lab=dnw1}
-T {deep n-well to substrate} 2860 -10 0 0 0.2 0.2 {}
+T {deep n-well 79.8 x 22 um. Its junction capacitance (211 fF) repeats the extracted well capacitance.} 2860 -10 0 0 0.2 0.2 {}
 T {stage 2, wells of the switches} 0 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 1400 0 0 {name=Qp2a model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l35 lab=vss}
@@ -87,20 +87,20 @@ C {sky130_fd_pr/npn_05v5.sym} 0 1800 0 0 {name=Qn2a1 model=npn_05v5_W1p00L2p00 m
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l41 lab=dnw2}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l42 lab=pw2a}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l43 lab=s2a}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/npn_05v5.sym} 0 2000 0 0 {name=Qn2a2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l44 lab=dnw2}
+C {sky130_fd_pr/npn_05v5.sym} 0 2000 0 0 {name=Qn2a2 model=npn_05v5_W1p00L2p00 m=9 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l45 lab=dnw2}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l46 lab=pw2a}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l47 lab=vmid}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/diode.sym} 0 2200 0 0 {name=Dpw2a model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l48 lab=dnw2}
+C {sky130_fd_pr/diode.sym} 0 2200 0 0 {name=Dpw2a model=model__parasitic__diode_pw2dn area=606.0 perim=102.0 spiceprefix=X spice_ignore=true}
 C {devices/lab_pin.sym} 0 2230 0 1 {name=l49 lab=pw2a}
 C {devices/lab_pin.sym} 0 2170 0 1 {name=l50 lab=dnw2}
-T {p+ of the flying node in its n-well, 3 emitters of 11.56 um2} 90 1390 0 0 0.2 0.2 {}
-T {p+ of the stage output in the same n-well, 3 emitters} 90 1590 0 0 0.2 0.2 {}
-T {n+ of the flying node in its p-well, 10 emitters of 2 um2} 90 1790 0 0 0.2 0.2 {}
-T {n+ of the stage input in the same p-well, 12 emitters} 90 1990 0 0 0.2 0.2 {}
-T {left out of simulation, because the model series resistance on a floating anode stops the ngspice transient} 90 2190 0 0 0.2 0.2 {}
+T {p+ of the flying node in its n-well, 31.9 um2 in 11.56 um2 emitters. The collector junctions of the two pnp (6 x 14.5 fF) repeat the 82 fF of n-well to substrate that the extraction holds.} 90 1390 0 0 0.2 0.2 {}
+T {p+ of the stage output in the same n-well, 34.8 um2} 90 1590 0 0 0.2 0.2 {}
+T {n+ of the flying node in its p-well, 20.3 um2 in 2 um2 emitters. Substrate terminal on the collector: the deep n-well to substrate junction is Ddn alone.} 90 1790 0 0 0.2 0.2 {}
+T {n+ of the stage input in the same p-well, 17.4 um2. The collector junctions of the two npn (19 x 16 fF) repeat the 73 fF of p-well to deep n-well that the extraction holds.} 90 1990 0 0 0.2 0.2 {}
+T {p-well 31.9 x 19 um. Left out of simulation, because the model series resistance (under 1e-11 Ohm at this area) on a floating anode stops the ngspice transient.} 90 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1400 1400 0 0 {name=Qp2b model=pnp_05v5_W3p40L3p40 m=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1430 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1380 1400 0 0 {name=l52 lab=nw2b}
@@ -113,16 +113,16 @@ C {sky130_fd_pr/npn_05v5.sym} 1400 1800 0 0 {name=Qn2b1 model=npn_05v5_W1p00L2p0
 C {devices/lab_pin.sym} 1420 1770 0 1 {name=l57 lab=dnw2}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l58 lab=pw2b}
 C {devices/lab_pin.sym} 1420 1830 0 1 {name=l59 lab=s2b}
-C {devices/lab_pin.sym} 1420 1800 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/npn_05v5.sym} 1400 2000 0 0 {name=Qn2b2 model=npn_05v5_W1p00L2p00 m=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l60 lab=dnw2}
+C {sky130_fd_pr/npn_05v5.sym} 1400 2000 0 0 {name=Qn2b2 model=npn_05v5_W1p00L2p00 m=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1970 0 1 {name=l61 lab=dnw2}
 C {devices/lab_pin.sym} 1380 2000 0 0 {name=l62 lab=pw2b}
 C {devices/lab_pin.sym} 1420 2030 0 1 {name=l63 lab=vmid}
-C {devices/lab_pin.sym} 1420 2000 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/diode.sym} 1400 2200 0 0 {name=Dpw2b model=model__parasitic__diode_pw2dn area=322.0 perim=74.0 spiceprefix=X spice_ignore=true}
+C {devices/lab_pin.sym} 1420 2000 0 1 {name=l64 lab=dnw2}
+C {sky130_fd_pr/diode.sym} 1400 2200 0 0 {name=Dpw2b model=model__parasitic__diode_pw2dn area=606.0 perim=102.0 spiceprefix=X spice_ignore=true}
 C {devices/lab_pin.sym} 1400 2230 0 1 {name=l65 lab=pw2b}
 C {devices/lab_pin.sym} 1400 2170 0 1 {name=l66 lab=dnw2}
-C {sky130_fd_pr/diode.sym} 2800 1400 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn area=1100.0 perim=150.0 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2800 1400 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn area=1755.0 perim=204.0 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1430 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2800 1370 0 1 {name=l68 lab=dnw2}
-T {deep n-well to substrate} 2860 1390 0 0 0.2 0.2 {}
+T {deep n-well 79.8 x 22 um. Its junction capacitance (211 fF) repeats the extracted well capacitance.} 2860 1390 0 0 0.2 0.2 {}
