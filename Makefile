@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	mv $@.tmp $@
 
 # one bench at one corner, e.g. make sim BENCH=vco CORNER=ss
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: netlists layout
@@ -40,7 +40,7 @@ signoff: netlists layout
 	signoff run signoff/vpp_pump.toml
 
 # the crossings of the specification's ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	signoff run crossings/vpp_crossings.toml
 
 test:
