@@ -3,7 +3,9 @@
 Run by signoff as a command bench. It reads the cells that signoff simulates ($SIGNOFF_NETLIST), the top level
 and the stimulus deck, saves the node voltages of every MOS terminal, runs the transient, and prints the largest
 voltage across any two terminals of a 1.8 V device and of a 5 V device, and the current into the substrate
-through the pump's parasitic structures, naming the worst device on lines of its own.
+through the pump's parasitic structures, naming the worst device on lines of its own. The structures may sit in
+any subcircuit under the generator; each holding instance gets a probe of its own. stress.raw is deleted after
+the run unless STRESS_KEEP_RAW is set.
 """
 
 import itertools
@@ -77,25 +79,54 @@ def flatten(parts, instance, model, nets, prefix):
     return devices
 
 
-def probe_substrate(netlist):
-    """Route the substrate terminals of the pump's parasitic structures through a 0 V source."""
-    lines, inside, count = netlist.splitlines(), False, 0
-    out = []
-    for line in lines:
+def substrate_holders(parts):
+    """{subcircuit: local net} of every subcircuit that holds a ps2dn diode or a vertical pnp."""
+    holders = {}
+    for model, (_, body) in parts.items():
+        nets = {element(words)[1][0] for words in body if SUBSTRATE_DEVICE.search(element(words)[2])}
+        if len(nets) > 1:
+            raise MeasurementError(f"{model}: the substrate terminals of its parasitic structures are on {', '.join(sorted(nets))}, "
+                                   "not on one net")
+        if nets:
+            holders[model] = nets.pop()
+    return holders
+
+
+def probe_substrate(text, holders):
+    """Route the substrate terminals in each holding subcircuit through a 0 V source of its own."""
+    out, inside, count = [], None, 0
+    for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            inside = words[1].lower() == "vpp_pump"
+            inside = words[1].lower() if words[1].lower() in holders else None
             out.append(line)
             if inside:
-                out.append(f"{PROBE} substrate_probe vss 0")
+                out.append(f"{PROBE} substrate_probe {holders[inside]} 0")
             continue
-        if inside and words and words[0][0] in "XxDdQq" and SUBSTRATE_DEVICE.search(line):
-            if words[1].lower() != "vss":
-                raise MeasurementError(f"{words[0]} in vpp_pump: its substrate terminal is on {words[1]}, not vss")
+        if words and words[0].lower() == ".ends":
+            inside = None
+        elif inside and words and words[0][0] in "XxDdQq" and SUBSTRATE_DEVICE.search(line):
+            if len(words) < 3 or words[1].lower() != holders[inside]:
+                raise MeasurementError(f"{words[0]} in {inside}: its substrate terminal is not on the first line")
             words[1] = "substrate_probe"
             line, count = " ".join(words), count + 1
         out.append(line)
     return "\n".join(out), count
+
+
+def probe_paths(devices, holders):
+    """Instance paths of the probes, from the substrate devices found under the top instance."""
+    paths = {}
+    for path, model, terminals in devices:
+        if SUBSTRATE_DEVICE.search(model):
+            if terminals[0] not in ("0", "gnd"):
+                raise MeasurementError(f"{path}: its substrate terminal is on {terminals[0]}, not on ground")
+            paths.setdefault(path.rsplit(".", 1)[0], 0)
+            paths[path.rsplit(".", 1)[0]] += 1
+    if not paths:
+        raise MeasurementError("no ps2dn diode or vertical pnp under the generator, so there is no substrate current "
+                               f"to measure (holding subcircuits: {', '.join(sorted(holders)) or 'none'})")
+    return paths
 
 
 def spice_number(word):
@@ -113,79 +144,130 @@ def read_raw(path):
     if marker < 0:
         raise MeasurementError(f"{path}: no binary section")
     header = data[:marker].decode(errors="replace")
-    count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+    found = re.search(r"No\. Variables:\s*(\d+)", header)
+    if not found or int(found[1]) < 2:
+        raise MeasurementError(f"{path}: no count of vectors in the header")
+    count = int(found[1])
     names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:", 2)[-1], re.M)[:count]
     # the point count in the header is written before the run and need not match what follows
-    values = np.frombuffer(data[marker + 8:], dtype=np.float64)
-    if len(names) != count or values.size % count or values.size < 2 * count:
-        raise MeasurementError(f"{path}: {values.size} values do not fill rows of {count} vectors")
+    body = data[marker + 8:]
+    if len(names) != count or len(body) % (8 * count) or len(body) < 16 * count:
+        raise MeasurementError(f"{path}: {len(body)} bytes do not fill rows of {count} vectors")
+    values = np.frombuffer(body, dtype=np.float64)
     table = values.reshape(-1, count)
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasurementError(f"{path}: time falls between rows")
     return {name.lower(): table[:, k] for k, name in enumerate(names)}
 
 
+def top_instance(stimulus):
+    """(name, nodes, model) of the one instance of vpp_gen in the stimulus lines."""
+    instances = [element(words) for words in map(str.split, logical_lines("\n".join(stimulus)))
+                 if words[0][0] in "Xx" and words[-1].lower() == "vpp_gen"]
+    if len(instances) != 1:
+        raise MeasurementError(f"the stimulus must hold one instance of vpp_gen, not {len(instances)}")
+    return instances[0]
+
+
+def stressed(devices):
+    """(path, model, terminals, kind) of every MOS that the stress rows judge."""
+    found = []
+    for path, model, terminals in devices:
+        kind = next((key for key, pattern in DEVICE_CLASSES.items() if pattern.search(model)), None)
+        if kind:
+            if len(terminals) != 4:
+                raise MeasurementError(f"{path}: {len(terminals)} terminals, not d g s b")
+            found.append((path, model, terminals, kind))
+    if not found:
+        raise MeasurementError("no MOS device found under vpp_gen")
+    return found
+
+
+def worst_pairs(devices, wave):
+    """The largest voltage across two terminals: ({kind: worst}, {"kind cell": worst}).
+
+    Each worst is (volts, device path, terminal pair, model, time, levels of d g s b at that time).
+    """
+    zero = np.zeros_like(wave["time"])
+
+    def volts(path, node):
+        if node in ("0", "gnd"):
+            return zero
+        for name in (f"v({node})", node):
+            if name in wave:
+                return wave[name]
+        raise MeasurementError(f"the rawfile holds no v({node}), a terminal of {path}")
+
+    worst, per_cell = {}, {}
+    for path, model, terminals, kind in devices:
+        levels = [volts(path, node) for node in terminals]
+        for (a, first), (b, second) in itertools.combinations(zip("dgsb", levels), 2):
+            across = np.abs(first - second)
+            at = int(np.argmax(across))
+            found = (float(across[at]), path, a + b, model, float(wave["time"][at]),
+                     ", ".join(f"{pin} {level[at]:.3g} V" for pin, level in zip("dgsb", levels)))
+            cell = f"{kind} {path.rsplit('.', 1)[0]}"
+            if found[0] > per_cell.get(cell, (-1,))[0]:
+                per_cell[cell] = found
+            if found[0] > worst.get(kind, (-1,))[0]:
+                worst[kind] = found
+    return worst, per_cell
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist, probes = probe_substrate(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    if not probes:
-        raise MeasurementError("vpp_pump holds no ps2dn diode or pnp on vss, so there is no substrate current to measure")
-    (folder / "stress_cells.spice").write_text(netlist)
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     root = Path.cwd()
     top = (root / "spice" / "vpp_gen.spice").read_text()
     stimulus = (root / (sys.argv[1] if len(sys.argv) > 1 else "benches/stress.sp")).read_text().splitlines()[1:]
     stimulus = [line for line in stimulus if not re.match(r"\s*\.(include|end)\b", line, re.I)]
-    parts = subcircuits(logical_lines(netlist + "\n" + top))
-    instances = [element(words) for words in map(str.split, logical_lines("\n".join(stimulus)))
-                 if words[0][0] in "Xx" and words[-1].lower() == "vpp_gen"]
-    if len(instances) != 1:
-        raise MeasurementError("the stimulus must hold one instance of vpp_gen")
-    name, nodes, model = instances[0]
-    devices = [device for device in flatten(parts, name, model, nodes, "")
-               if any(pattern.search(device[1]) for pattern in DEVICE_CLASSES.values())]
-    if not devices:
-        raise MeasurementError("no MOS device found under vpp_gen")
-    saved = sorted({node for _, _, terminals in devices for node in terminals if node not in ("0", "gnd")})
+    name, nodes, model = top_instance(stimulus)
+
+    # substrate probes, wherever the parasitic structures sit
+    parts = subcircuits(logical_lines(cells + "\n" + top))
+    holders = substrate_holders(parts)
+    everything = flatten(parts, name, model, nodes, "")
+    probes = probe_paths(everything, holders)
+    devices = stressed(everything)
+    cells, in_cells = probe_substrate(cells, holders)
+    top, in_top = probe_substrate(top, holders)
+
+    # deck and run
+    (folder / "stress_cells.spice").write_text(cells)
+    saved = sorted({node for _, _, terminals, _ in devices for node in terminals if node not in ("0", "gnd")})
+    currents = [f"i(v.{path}.{PROBE})" for path in sorted(probes)]
     deck = [f"* stress at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', '.include "stress_cells.spice"', top,
-            *stimulus, ".save " + " ".join(f"v({node})" for node in saved), f".save i(v.{name}.xpump.{PROBE})", ".end"]
+            *stimulus, ".save " + " ".join(f"v({node})" for node in saved), ".save " + " ".join(currents), ".end"]
     (folder / "stress_run.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "-r", "stress.raw", "stress_run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "stress_ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
         raise MeasurementError(f"ngspice failed; see {folder / 'stress_ngspice.log'}")
     wave = read_raw(folder / "stress.raw")
-    (folder / "stress.raw").unlink()
+    if not os.environ.get("STRESS_KEEP_RAW"):
+        (folder / "stress.raw").unlink()
     require_complete(wave, spice_number(re.search(r"(?m)^\s*\.tran\s+\S+\s+(\S+)", "\n".join(stimulus))[1]), "stress.raw")
-    zero = np.zeros_like(wave["time"])
 
-    def volts(node):
-        return zero if node in ("0", "gnd") else wave[f"v({node})"] if f"v({node})" in wave else wave[node]
-
-    worst, per_cell = {}, {}
-    for path, model, terminals in devices:
-        kind = next(key for key, pattern in DEVICE_CLASSES.items() if pattern.search(model))
-        for (a, first), (b, second) in itertools.combinations(zip("dgsb", terminals), 2):
-            across = np.abs(volts(first) - volts(second))
-            at = int(np.argmax(across))
-            cell = f"{kind} {path.rsplit('.', 1)[0]}"
-            if across[at] > per_cell.get(cell, (-1,))[0]:
-                per_cell[cell] = (float(across[at]), path, f"{a}{b}")
-            if across[at] > worst.get(kind, (-1,))[0]:
-                levels = ", ".join(f"{pin} {volts(node)[at]:.3g} V" for pin, node in zip("dgsb", terminals))
-                worst[kind] = (float(across[at]), path, f"{a}{b}", model, wave["time"][at], levels)
-    current = wave[f"i(v.{name}.xpump.{PROBE})"]
-    print(f"v18_max_v = {worst['v18'][0]:.5g}")
-    print(f"v5_max_v = {worst['v5'][0]:.5g}")
+    # figures
+    worst, per_cell = worst_pairs(devices, wave)
+    if absent := [current for current in currents if current not in wave]:
+        raise MeasurementError(f"the rawfile holds no {', '.join(absent)}")
+    current = sum(wave[current] for current in currents)
+    for kind in DEVICE_CLASSES:
+        if kind not in worst:
+            raise MeasurementError(f"no {kind} device under vpp_gen")
+        print(f"{kind}_max_v = {worst[kind][0]:.5g}")
     print(f"isub_peak_ua = {np.max(np.abs(current)) * 1e6:.5g}")
     print(f"isub_mean_ua = {abs(mean_over(wave['time'], current, wave['time'][0], wave['time'][-1])) * 1e6:.5g}")
     for kind, (peak, path, pair, model, at, levels) in worst.items():
         print(f"worst {kind}: {path} ({model.replace('sky130_fd_pr__', '')}), {pair} {peak:.4g} V at {at * 1e6:.4g} us ({levels})")
-    for cell, (peak, path, pair) in sorted(per_cell.items()):
-        print(f"worst in {cell}: {path}, {pair} {peak:.4g} V")
+    for cell, (peak, path, pair, _, at, levels) in sorted(per_cell.items()):
+        print(f"worst in {cell}: {path}, {pair} {peak:.4g} V at {at * 1e6:.4g} us ({levels})")
     at = int(np.argmax(np.abs(current)))
     print(f"substrate current peaks at {wave['time'][at] * 1e6:.4g} us")
-    print(f"devices checked: {len(devices)}; nodes saved: {len(saved)}; substrate terminals probed: {probes}")
+    print(f"devices checked: {len(devices)}; nodes saved: {len(saved)}; substrate terminals probed: {in_cells + in_top} "
+          f"under {', '.join(sorted(probes))}")
     return 0
 
 
