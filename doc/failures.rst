@@ -82,3 +82,11 @@ Light-load limit cycle longer than the run
 Idle run without a whole limit cycle
    With no load a limit cycle lasts about 28 us at tt, so the first 60 us idle run held no whole cycle after the
    preset decayed. The idle run starts VPP just above the trip point and lasts 150 us.
+
+False stress from the trapezoidal rule
+   With the charge tolerance tightened, the stress run still reported 2.63 V across the lower NMOS of a
+   clock-generator NAND at ff (xclk.xmnn1a), whose inner node rose to 2.58 V in one step while no device could
+   drive it there. The same 0.6 us of the ramp, rerun with a 0.02 ns maximum step, gave 1.40 V on that node, and
+   so did Gear integration at the 0.2 ns step. Over every saved node Gear stayed within 20 mV of the fine
+   trapezoidal run, while the coarse trapezoidal run was up to 1.2 V off. The stress run integrates with Gear
+   now. Its run time at ff fell from about 150 s to 115 s.
