@@ -6,6 +6,8 @@
 * a light load gives limit cycles of several us, and the window needs two of them
 .param tstop={iload < 50e-6 ? 36u : 8u}
 .param settle=2u
+* between bursts the light load moves VPP slowly, so its step may be longer
+.param tmax={iload < 50e-6 ? 1n : 0.5n}
 .csparam tstop={tstop}
 .csparam settle={settle}
 .csparam cload={cload}
@@ -31,10 +33,10 @@ bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
 cready ready 0 5f
 
 * preset near the steady state with phase 1 high
-.ic v(vpp)=3.28 v(xgen.xpump.vmid)={(vdd+3.28)/2}
-+ v(xgen.xpump.s1a)={(vdd+3.28)/2} v(xgen.xpump.s1b)={vdd}
-+ v(xgen.xpump.s2a)={(vdd+3.28)/2} v(xgen.xpump.s2b)=3.28
-.tran 0.1n {tstop} 0 0.2n
+.ic v(vpp)=3.28 v(xgen.vmid)={(vdd+3.28)/2}
++ v(xgen.s1a)={(vdd+3.28)/2} v(xgen.s1b)={vdd}
++ v(xgen.s2a)={(vdd+3.28)/2} v(xgen.s2b)=3.28
+.tran 0.1n {tstop} 0 {tmax}
 .save v(vpp) v(xgen.run) i(vsense) v(vdd) i(vsupply)
 
 .control

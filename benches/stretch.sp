@@ -18,7 +18,9 @@ xcomp vdd vss en tap vref_f ibias_comp run ready vpp_comp
 xctl vdd vss en tap_hi vref_f ibias_ctl vctl vpp_vcoctl
 xbuffer clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_4
 xclk vdd vss en run clk phi1p phi1n phi2p phi2n vpp_clkgen
-xpump vdd vss phi1p phi1n phi2p phi2n vpp vpp_pump
+xpump vdd vss phi1p phi1n phi2p phi2n vpp s1a s1b s2a s2b vmid nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw2b dnw2
++ vpp_pump
+xwells vdd vss vmid vpp s1a s1b s2a s2b nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw2b dnw2 vpp_pump_wells
 .ends vpp_gen_fixed
 
 * supplies and reference
