@@ -28,7 +28,8 @@ cready ready 0 5f
 .ic v(vpp)=3.262 v(xgen.vmid)={(vdd+3.262)/2}
 + v(xgen.s1a)={(vdd+3.262)/2} v(xgen.s1b)={vdd}
 + v(xgen.s2a)={(vdd+3.262)/2} v(xgen.s2b)=3.262
-.tran 0.1n {tstop} 0 0.5n
+* VPP droops for tens of us between bursts, so a 2 ns step limit is enough
+.tran 0.1n {tstop} 0 2n
 .save v(xgen.run) v(vdd) i(vsupply)
 
 .control
