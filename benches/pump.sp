@@ -38,7 +38,7 @@ xwells vdd 0 vmid vpp s1a s1b s2a s2b nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw
 + v(nw1a)={vmid_ic} v(nw1b)={vmid_ic+0.3} v(nw2a)={vpp_hold+0.3} v(nw2b)={vpp_hold}
 + v(dnw1)={vmid_ic} v(dnw2)={vpp_hold}
 
-.tran 0.1n {60*period} 0 50p
+.tran 0.1n {60*period} 0 0.2n
 
 .control
 save i(vhold) i(vdd_pump) v(hold) v(vclk)
