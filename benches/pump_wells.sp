@@ -58,7 +58,7 @@ rshort short 0 10
 + v(bnw1a)={vdd} v(bnw1b)={vdd} v(bnw2a)={vdd} v(bnw2b)={vdd}
 + v(bdnw1)={vdd} v(bdnw2)={vdd}
 
-.tran 0.1n 8u 0 50p
+.tran 0.1n 8u 0 0.2n
 
 .control
 save v(vppa) i(vshort)
