@@ -222,6 +222,24 @@ proc half {dev} {
     return [expr {[lindex [dict get [lindex $dev 1] bbox] 2] * 0.005}]
 }
 
+# tap ring centred on the rectangle (xa, ya, xb, yb): diffusion, local interconnect and
+# metal 1 run through the corners, the contacts stop 0.3 um short of them as in the kit's
+# own guard rings, so that no two contact arrays meet at a corner
+proc ring {diff contact xa ya xb yb} {
+    foreach layer [list $diff li metal1] w {0.145 0.085 0.115} {
+        rect $layer [expr {$xa - $w}] [expr {$ya - $w}] [expr {$xb + $w}] [expr {$ya + $w}]
+        rect $layer [expr {$xa - $w}] [expr {$yb - $w}] [expr {$xb + $w}] [expr {$yb + $w}]
+        rect $layer [expr {$xa - $w}] [expr {$ya - $w}] [expr {$xa + $w}] [expr {$yb + $w}]
+        rect $layer [expr {$xb - $w}] [expr {$ya - $w}] [expr {$xb + $w}] [expr {$yb + $w}]
+    }
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$xa + 0.3}] [expr {$ya - 0.085}] [expr {$xb - 0.3}] [expr {$ya + 0.085}]
+        rect $layer [expr {$xa + 0.3}] [expr {$yb - 0.085}] [expr {$xb - 0.3}] [expr {$yb + 0.085}]
+        rect $layer [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xa + 0.085}] [expr {$yb - 0.3}]
+        rect $layer [expr {$xb - 0.085}] [expr {$ya + 0.3}] [expr {$xb + 0.085}] [expr {$yb - 0.3}]
+    }
+}
+
 # devices
 set dpn [expr {$driver_pmos_w / $driver_pmos_nf}]
 set dnn [expr {$driver_nmos_w / $driver_nmos_nf}]
@@ -241,7 +259,14 @@ set cap_gap 20.0
 set cap_y [expr {62.0 + $cap_half_h}]
 set cap_x(1) [expr {-($cap_gap / 2 + $cap_half_w)}]
 set cap_x(2) [expr {$cap_x(1) - 2 * $cap_half_w - $cap_gap}]
-set edge [expr {-$cap_x(2) + $cap_half_w + 10.0}]
+
+# the array's bottom plates reach past its bounding box; the rails beside it keep the
+# MIM spacings (capm.2b, capm.11) from this outer metal 3 edge
+set cap_reach 0
+foreach r [dict get [lindex $dev_cap 1] metal3] {
+    set cap_reach [expr {max($cap_reach, abs([lindex $r 0]) * 0.005, abs([lindex $r 2]) * 0.005)}]
+}
+set edge [expr {-$cap_x(2) + $cap_reach + 10.0}]
 
 # rails and clock tracks of the driver row
 set vss_rail {0 6}
@@ -379,6 +404,7 @@ foreach name {wp1 wp2 sp} dev [list $dev_wp $dev_wp $dev_sp] {
 set nw_out [expr {-$pos(sp) + [half $dev_sp] + 2.5}]
 set pos(dw) -3.2
 set reach [expr {$nw_out + 6.0}]
+set vss_x [expr {$edge - 7.0}]
 
 # drawn wells of one stage, for the parasitic devices of xschem/vpp_pump_wells.sch
 set pw_w [expr {$dnw_x - 1.5 - $strip}]
@@ -402,6 +428,20 @@ foreach stage {1 2} {
     pair nwell -$xo [expr {$y - $yo}] -$xi [expr {$y + $yo}]
     rect nwell -$strip [expr {$y - $yi}] $strip [expr {$y + $yi}]
     pair nwell -$nw_out [expr {$y - 9.5}] -$nw_in [expr {$y + 9.5}]
+
+    # n-taps along the deep n-well's ring, tied to its track at the centre
+    ring mvnsubdiff mvnsubdiffcont -$dnw_x [expr {$y - $dnw_y}] $dnw_x [expr {$y + $dnw_y}]
+    stack 0 [expr {$y + $dnw_y}] 1 3 0 0.6
+    rect metal3 -0.3 [expr {$y + $dnw_y}] 0.3 [tk $stage wells]
+    stack 0 [tk $stage wells] 3 4 0 0.6
+
+    # substrate guard ring around the stage, tied to vss
+    set guard_x [expr {$nw_out + 3.0}]
+    set guard_y [expr {$y - 16.0}]
+    ring psubdiff psubdiffcont -$guard_x $guard_y $guard_x [expr {$y + 16.0}]
+    stack -60.0 $guard_y 1 4 1 0.6
+    pair metal4 -$vss_x [expr {$guard_y - 0.75}] -59.4 [expr {$guard_y + 0.75}]
+    stack -$vss_x $guard_y 3 4 1 3.0
 
     set mos_of(wn1) [mos $dev_wn $pos(wn1) $y]
     set mos_of(wn2) [mos $dev_wn $pos(wn2) $y]
@@ -476,7 +516,9 @@ foreach stage {1 2} {
     stack $fx $t_a 4 5 1 3.0
 }
 
-# vdd up both sides of the array to stage 1, vmid from stage 1 to stage 2, vpp to the top
+# vss and vdd up both sides of the array, vmid from stage 1 to stage 2, vpp to the top
+pair metal3 [expr {-$vss_x - 1.5}] [lindex $vss_rail 0] [expr {-$vss_x + 1.5}] [expr {$stage_y(2) - 16.0}]
+stack -$vss_x [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}] 2 3 1 3.0 5.0
 set side_x [expr {$edge - 3.0}]
 pair metal3 [expr {-$side_x - 1.5}] [lindex $vdd_rail 0] [expr {-$side_x + 1.5}] [tk 1 in]
 stack -$side_x [expr {[lindex $vdd_rail 0] + 3.0}] 2 3 1 3.0 5.0
