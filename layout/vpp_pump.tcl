@@ -9,6 +9,12 @@ set driver_nmos_w 120
 set driver_nmos_nf 12
 set driver_nmos_l 0.15
 
+# holding pair of each driver (total width, fingers)
+set hold_pmos_w 8
+set hold_pmos_nf 2
+set hold_nmos_w 4
+set hold_nmos_nf 1
+
 # switch and selector sizes, equal to xschem/vpp_pump.sch
 set switch_nmos {w 10 l 0.5 nf 10}
 set switch_pmos {w 10 l 0.5 nf 20}
@@ -140,9 +146,11 @@ proc mos {dev x0 y0 {even_up 1}} {
     set bottom [expr {$y0 + [lindex $bbox 1] * $um}]
     set top [expr {$y0 + [lindex $bbox 3] * $um}]
 
-    # straps
-    set upper [list [expr {$y0 + 0.8}] [expr {$y0 + $ctop - 0.7}]]
-    set lower [list [expr {$y0 - $ctop + 0.7}] [expr {$y0 - 0.8}]]
+    # straps; on short fingers they move inward so that each via 1 keeps its full 0.26 um,
+    # which Magic's own extraction would not miss but the GDS would lose its cut
+    set inner [expr {min(0.8, $ctop - 1.2)}]
+    set upper [list [expr {$y0 + $inner}] [expr {$y0 + $ctop - 0.7}]]
+    set lower [list [expr {$y0 - $ctop + 0.7}] [expr {$y0 - $inner}]]
     set first [lindex $columns 0]; set last [lindex $columns end]
     foreach band [list $upper $lower] {
         pair metal2 [expr {$first - 0.3}] [lindex $band 0] [expr {$last + 0.3}] [lindex $band 1]
@@ -245,6 +253,8 @@ set dpn [expr {$driver_pmos_w / $driver_pmos_nf}]
 set dnn [expr {$driver_nmos_w / $driver_nmos_nf}]
 set dev_dp [device sky130_fd_pr__pfet_01v8 w $dpn l $driver_pmos_l nf $driver_pmos_nf guard 1 viagt 100]
 set dev_dn [device sky130_fd_pr__nfet_01v8 w $dnn l $driver_nmos_l nf $driver_nmos_nf guard 1 viagt 100]
+set dev_hp [device sky130_fd_pr__pfet_01v8 w [expr {$hold_pmos_w / $hold_pmos_nf}] l 0.15 nf $hold_pmos_nf guard 1 viagt 100]
+set dev_hn [device sky130_fd_pr__nfet_01v8 w [expr {$hold_nmos_w / $hold_nmos_nf}] l 0.15 nf $hold_nmos_nf guard 1 viagt 100]
 set dev_sn [device sky130_fd_pr__nfet_g5v0d10v5 {*}$switch_nmos guard 1 viagt 100]
 set dev_sp [device sky130_fd_pr__pfet_g5v0d10v5 {*}$switch_pmos guard 1 viagt 100]
 set dev_wn [device sky130_fd_pr__nfet_g5v0d10v5 {*}$selector guard 1 viagt 100]
@@ -286,6 +296,8 @@ foreach net {phi1p phi2p phi1n phi2n} {
 set driver_n_y 16.0
 set driver_p_y 41.0
 set bottom_plate [expr {$cap_y - $cap_half_h}]
+set cap_shapes [lindex $dev_cap 1]
+set cap_m3_bottom [expr {$cap_y + [lindex [lsort -integer -index 1 [dict get $cap_shapes metal3]] 0 1] * 0.005}]
 foreach stage {1 2} {
     set x $cap_x($stage)
     set left_phase [expr {$stage == 1 ? "phi1" : "phi2"}]
@@ -331,12 +343,40 @@ foreach stage {1 2} {
     stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
     stack [lindex $g 0] $ty 2 3 0 0.8
     stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
+
+    # holding pair right of the driver, the pmos gated by the nmos phase and the nmos by the
+    # pmos phase; each drain has its own riser into the bottom-plate bar
+    set hold_x(p) [expr {$x + 14.0}]
+    set hold_x(n) [expr {$x + 20.0}]
+    foreach kind {p n} dev [list $dev_hp $dev_hn] y [list $driver_p_y $driver_n_y] \
+            rail [list $vdd_rail $vss_rail] gate_phase {n p} {
+        set hx $hold_x($kind)
+        place $dev xMh${kind}${stage}a $hx $y
+        place $dev xMh${kind}${stage}b [expr {-$hx}] $y 1
+        set m [mos $dev $hx $y 0]
+        set c [dict get $m columns]
+        pair metal2 [expr {[lindex $c 0] - 0.3}] [lindex $rail 1] [expr {[lindex $c end] + 0.3}] [lindex [dict get $m lower] 0]
+        set b [dict get $m body]
+        pair metal2 [expr {[lindex $b 0] - 0.25}] [lindex $rail 1] [expr {[lindex $b 0] + 0.25}] [lindex $b 1]
+
+        set band [dict get $m upper]
+        set drain_x [lindex $c 1]
+        stack $drain_x [expr {([lindex $band 0] + [lindex $band 1]) / 2}] 2 3 1 1.0 [expr {[lindex $band 1] - [lindex $band 0]}]
+        pair metal3 [expr {$drain_x - 0.5}] [lindex $band 0] [expr {$drain_x + 0.5}] [expr {$cap_m3_bottom - 2.0}]
+
+        set g [dict get $m gate]
+        set ty $phase_track(${left_phase}${gate_phase})
+        set tyb $phase_track(${right_phase}${gate_phase})
+        rect metal3 [expr {[lindex $g 0] - 0.4}] $ty [expr {[lindex $g 0] + 0.4}] [lindex $g 1]
+        rect metal3 [expr {-[lindex $g 0] - 0.4}] $tyb [expr {-[lindex $g 0] + 0.4}] [lindex $g 1]
+        stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
+        stack [lindex $g 0] $ty 2 3 0 0.8
+        stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
+    }
 }
 
 # flying capacitors: bottom plates joined on metal 3 under the array, top plates on metal 4 over it.
 # The generator brings both plates of each column out on metal 4; the bottom-plate straps sit on via 3.
-set cap_shapes [lindex $dev_cap 1]
-set cap_m3_bottom [expr {$cap_y + [lindex [lsort -integer -index 1 [dict get $cap_shapes metal3]] 0 1] * 0.005}]
 set plate_top [expr {$cap_y + $cap_half_h}]
 set top_stubs {}
 foreach r [dict get $cap_shapes metal4] {

@@ -39,6 +39,19 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l6 lab=d1a}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {half the pmos width} 90 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=Mhp1a L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l215 lab=phi1n}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l217 lab=d1a}
+C {devices/lab_pin.sym} 20 340 0 1 {name=l218 lab=vdd}
+T {holding pair on the opposite split gates. In the dead time both drivers are off
+and the output floats, and the pmos turn-off kick lifts it about 50 mV past vdd,
+which the switch gates couple into the other phase} 90 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mhn1a L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l219 lab=phi1p}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l220 lab=d1a}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l222 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=Cf1a model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l9 lab=s1a}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l10 lab=d1a}
@@ -53,6 +66,16 @@ C {devices/lab_pin.sym} 680 200 0 0 {name=l17 lab=phi1n}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l18 lab=d2b}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 340 0 0 {name=Mhp2b L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 340 0 0 {name=l223 lab=phi1n}
+C {devices/lab_pin.sym} 720 310 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l225 lab=d2b}
+C {devices/lab_pin.sym} 720 340 0 1 {name=l226 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=Mhn2b L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 480 0 0 {name=l227 lab=phi1p}
+C {devices/lab_pin.sym} 720 450 0 1 {name=l228 lab=d2b}
+C {devices/lab_pin.sym} 720 510 0 1 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 720 480 0 1 {name=l230 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=Cf2b model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l21 lab=s2b}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l22 lab=d2b}
@@ -66,6 +89,16 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l29 lab=phi2n}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 lab=d1b}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 340 0 0 {name=Mhp1b L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 340 0 0 {name=l231 lab=phi2n}
+C {devices/lab_pin.sym} 1420 310 0 1 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l233 lab=d1b}
+C {devices/lab_pin.sym} 1420 340 0 1 {name=l234 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=Mhn1b L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 480 0 0 {name=l235 lab=phi2p}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l236 lab=d1b}
+C {devices/lab_pin.sym} 1420 510 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 1420 480 0 1 {name=l238 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=Cf1b model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 1 {name=l33 lab=s1b}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l34 lab=d1b}
@@ -79,6 +112,16 @@ C {devices/lab_pin.sym} 2080 200 0 0 {name=l41 lab=phi2n}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l42 lab=d2a}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 340 0 0 {name=Mhp2a L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 340 0 0 {name=l239 lab=phi2n}
+C {devices/lab_pin.sym} 2120 310 0 1 {name=l240 lab=vdd}
+C {devices/lab_pin.sym} 2120 370 0 1 {name=l241 lab=d2a}
+C {devices/lab_pin.sym} 2120 340 0 1 {name=l242 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=Mhn2a L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 480 0 0 {name=l243 lab=phi2p}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l244 lab=d2a}
+C {devices/lab_pin.sym} 2120 510 0 1 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 2120 480 0 1 {name=l246 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=Cf2a model=cap_mim_m3_1 W=30 L=28 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 70 0 1 {name=l45 lab=s2a}
 C {devices/lab_pin.sym} 2400 130 0 1 {name=l46 lab=d2a}
