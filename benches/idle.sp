@@ -25,9 +25,9 @@ cload vpp 0 {cload}
 cready ready 0 5f
 
 * with no load a limit cycle lasts tens of us, so VPP starts just above the trip
-.ic v(vpp)=3.262 v(xgen.xpump.vmid)={(vdd+3.262)/2}
-+ v(xgen.xpump.s1a)={(vdd+3.262)/2} v(xgen.xpump.s1b)={vdd}
-+ v(xgen.xpump.s2a)={(vdd+3.262)/2} v(xgen.xpump.s2b)=3.262
+.ic v(vpp)=3.262 v(xgen.vmid)={(vdd+3.262)/2}
++ v(xgen.s1a)={(vdd+3.262)/2} v(xgen.s1b)={vdd}
++ v(xgen.s2a)={(vdd+3.262)/2} v(xgen.s2b)=3.262
 .tran 0.1n {tstop} 0 0.5n
 .save v(xgen.run) v(vdd) i(vsupply)
 

@@ -31,9 +31,9 @@ bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
 cready ready 0 5f
 
 * preset near the steady state with phase 1 high
-.ic v(vpp)=3.28 v(xgen.xpump.vmid)={(vdd+3.28)/2}
-+ v(xgen.xpump.s1a)={(vdd+3.28)/2} v(xgen.xpump.s1b)={vdd}
-+ v(xgen.xpump.s2a)={(vdd+3.28)/2} v(xgen.xpump.s2b)=3.28
+.ic v(vpp)=3.28 v(xgen.vmid)={(vdd+3.28)/2}
++ v(xgen.s1a)={(vdd+3.28)/2} v(xgen.s1b)={vdd}
++ v(xgen.s2a)={(vdd+3.28)/2} v(xgen.s2b)=3.28
 .tran 0.1n {tstop} 0 0.2n
 .save v(vpp) v(xgen.run) i(vsense) v(vdd) i(vsupply)
 

@@ -22,7 +22,7 @@ vsense vpp load 0
 bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
 cready ready 0 5f
 
-.ic v(vpp)=0 v(xgen.xpump.vmid)=0
+.ic v(vpp)=0 v(xgen.vmid)=0
 .tran 0.05n 400n 0 0.1n
 .save v(en) v(xgen.xpump.d1a)
 
