@@ -146,8 +146,8 @@ proc mos {dev x0 y0 {even_up 1}} {
     set bottom [expr {$y0 + [lindex $bbox 1] * $um}]
     set top [expr {$y0 + [lindex $bbox 3] * $um}]
 
-    # straps; on short fingers they move inward so that each via 1 keeps its full 0.26 um,
-    # which Magic's own extraction would not miss but the GDS would lose its cut
+    # straps; on short fingers they move inward so that every via 1 keeps 0.26 um. A smaller
+    # via 1 still connects in Magic's extraction of the .mag, but the GDS gets no cut.
     set inner [expr {min(0.8, $ctop - 1.2)}]
     set upper [list [expr {$y0 + $inner}] [expr {$y0 + $ctop - 0.7}]]
     set lower [list [expr {$y0 - $ctop + 0.7}] [expr {$y0 - $inner}]]
