@@ -9,6 +9,12 @@ set driver_nmos_w 120
 set driver_nmos_nf 12
 set driver_nmos_l 0.15
 
+# holding pair of each driver (total width, fingers)
+set hold_pmos_w 8
+set hold_pmos_nf 2
+set hold_nmos_w 4
+set hold_nmos_nf 1
+
 # switch and selector sizes, equal to xschem/vpp_pump.sch
 set switch_nmos {w 10 l 0.5 nf 10}
 set switch_pmos {w 10 l 0.5 nf 20}
@@ -140,9 +146,11 @@ proc mos {dev x0 y0 {even_up 1}} {
     set bottom [expr {$y0 + [lindex $bbox 1] * $um}]
     set top [expr {$y0 + [lindex $bbox 3] * $um}]
 
-    # straps
-    set upper [list [expr {$y0 + 0.8}] [expr {$y0 + $ctop - 0.7}]]
-    set lower [list [expr {$y0 - $ctop + 0.7}] [expr {$y0 - 0.8}]]
+    # straps; on short fingers they move inward so that every via 1 keeps 0.26 um. A smaller
+    # via 1 still connects in Magic's extraction of the .mag, but the GDS gets no cut.
+    set inner [expr {min(0.8, $ctop - 1.2)}]
+    set upper [list [expr {$y0 + $inner}] [expr {$y0 + $ctop - 0.7}]]
+    set lower [list [expr {$y0 - $ctop + 0.7}] [expr {$y0 - $inner}]]
     set first [lindex $columns 0]; set last [lindex $columns end]
     foreach band [list $upper $lower] {
         pair metal2 [expr {$first - 0.3}] [lindex $band 0] [expr {$last + 0.3}] [lindex $band 1]
@@ -222,11 +230,31 @@ proc half {dev} {
     return [expr {[lindex [dict get [lindex $dev 1] bbox] 2] * 0.005}]
 }
 
+# tap ring centred on the rectangle (xa, ya, xb, yb): diffusion, local interconnect and
+# metal 1 run through the corners, the contacts stop 0.3 um short of them as in the kit's
+# own guard rings, so that no two contact arrays meet at a corner
+proc ring {diff contact xa ya xb yb} {
+    foreach layer [list $diff li metal1] w {0.145 0.085 0.115} {
+        rect $layer [expr {$xa - $w}] [expr {$ya - $w}] [expr {$xb + $w}] [expr {$ya + $w}]
+        rect $layer [expr {$xa - $w}] [expr {$yb - $w}] [expr {$xb + $w}] [expr {$yb + $w}]
+        rect $layer [expr {$xa - $w}] [expr {$ya - $w}] [expr {$xa + $w}] [expr {$yb + $w}]
+        rect $layer [expr {$xb - $w}] [expr {$ya - $w}] [expr {$xb + $w}] [expr {$yb + $w}]
+    }
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$xa + 0.3}] [expr {$ya - 0.085}] [expr {$xb - 0.3}] [expr {$ya + 0.085}]
+        rect $layer [expr {$xa + 0.3}] [expr {$yb - 0.085}] [expr {$xb - 0.3}] [expr {$yb + 0.085}]
+        rect $layer [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xa + 0.085}] [expr {$yb - 0.3}]
+        rect $layer [expr {$xb - 0.085}] [expr {$ya + 0.3}] [expr {$xb + 0.085}] [expr {$yb - 0.3}]
+    }
+}
+
 # devices
 set dpn [expr {$driver_pmos_w / $driver_pmos_nf}]
 set dnn [expr {$driver_nmos_w / $driver_nmos_nf}]
 set dev_dp [device sky130_fd_pr__pfet_01v8 w $dpn l $driver_pmos_l nf $driver_pmos_nf guard 1 viagt 100]
 set dev_dn [device sky130_fd_pr__nfet_01v8 w $dnn l $driver_nmos_l nf $driver_nmos_nf guard 1 viagt 100]
+set dev_hp [device sky130_fd_pr__pfet_01v8 w [expr {$hold_pmos_w / $hold_pmos_nf}] l 0.15 nf $hold_pmos_nf guard 1 viagt 100]
+set dev_hn [device sky130_fd_pr__nfet_01v8 w [expr {$hold_nmos_w / $hold_nmos_nf}] l 0.15 nf $hold_nmos_nf guard 1 viagt 100]
 set dev_sn [device sky130_fd_pr__nfet_g5v0d10v5 {*}$switch_nmos guard 1 viagt 100]
 set dev_sp [device sky130_fd_pr__pfet_g5v0d10v5 {*}$switch_pmos guard 1 viagt 100]
 set dev_wn [device sky130_fd_pr__nfet_g5v0d10v5 {*}$selector guard 1 viagt 100]
@@ -241,7 +269,14 @@ set cap_gap 20.0
 set cap_y [expr {62.0 + $cap_half_h}]
 set cap_x(1) [expr {-($cap_gap / 2 + $cap_half_w)}]
 set cap_x(2) [expr {$cap_x(1) - 2 * $cap_half_w - $cap_gap}]
-set edge [expr {-$cap_x(2) + $cap_half_w + 10.0}]
+
+# the array's bottom plates reach past its bounding box; the rails beside it keep the
+# MIM spacings (capm.2b, capm.11) from this outer metal 3 edge
+set cap_reach 0
+foreach r [dict get [lindex $dev_cap 1] metal3] {
+    set cap_reach [expr {max($cap_reach, abs([lindex $r 0]) * 0.005, abs([lindex $r 2]) * 0.005)}]
+}
+set edge [expr {-$cap_x(2) + $cap_reach + 10.0}]
 
 # rails and clock tracks of the driver row
 set vss_rail {0 6}
@@ -261,6 +296,8 @@ foreach net {phi1p phi2p phi1n phi2n} {
 set driver_n_y 16.0
 set driver_p_y 41.0
 set bottom_plate [expr {$cap_y - $cap_half_h}]
+set cap_shapes [lindex $dev_cap 1]
+set cap_m3_bottom [expr {$cap_y + [lindex [lsort -integer -index 1 [dict get $cap_shapes metal3]] 0 1] * 0.005}]
 foreach stage {1 2} {
     set x $cap_x($stage)
     set left_phase [expr {$stage == 1 ? "phi1" : "phi2"}]
@@ -306,12 +343,40 @@ foreach stage {1 2} {
     stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
     stack [lindex $g 0] $ty 2 3 0 0.8
     stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
+
+    # holding pair right of the driver, the pmos gated by the nmos phase and the nmos by the
+    # pmos phase; each drain has its own riser into the bottom-plate bar
+    set hold_x(p) [expr {$x + 14.0}]
+    set hold_x(n) [expr {$x + 20.0}]
+    foreach kind {p n} dev [list $dev_hp $dev_hn] y [list $driver_p_y $driver_n_y] \
+            rail [list $vdd_rail $vss_rail] gate_phase {n p} {
+        set hx $hold_x($kind)
+        place $dev xMh${kind}${stage}a $hx $y
+        place $dev xMh${kind}${stage}b [expr {-$hx}] $y 1
+        set m [mos $dev $hx $y 0]
+        set c [dict get $m columns]
+        pair metal2 [expr {[lindex $c 0] - 0.3}] [lindex $rail 1] [expr {[lindex $c end] + 0.3}] [lindex [dict get $m lower] 0]
+        set b [dict get $m body]
+        pair metal2 [expr {[lindex $b 0] - 0.25}] [lindex $rail 1] [expr {[lindex $b 0] + 0.25}] [lindex $b 1]
+
+        set band [dict get $m upper]
+        set drain_x [lindex $c 1]
+        stack $drain_x [expr {([lindex $band 0] + [lindex $band 1]) / 2}] 2 3 1 1.0 [expr {[lindex $band 1] - [lindex $band 0]}]
+        pair metal3 [expr {$drain_x - 0.5}] [lindex $band 0] [expr {$drain_x + 0.5}] [expr {$cap_m3_bottom - 2.0}]
+
+        set g [dict get $m gate]
+        set ty $phase_track(${left_phase}${gate_phase})
+        set tyb $phase_track(${right_phase}${gate_phase})
+        rect metal3 [expr {[lindex $g 0] - 0.4}] $ty [expr {[lindex $g 0] + 0.4}] [lindex $g 1]
+        rect metal3 [expr {-[lindex $g 0] - 0.4}] $tyb [expr {-[lindex $g 0] + 0.4}] [lindex $g 1]
+        stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
+        stack [lindex $g 0] $ty 2 3 0 0.8
+        stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
+    }
 }
 
 # flying capacitors: bottom plates joined on metal 3 under the array, top plates on metal 4 over it.
 # The generator brings both plates of each column out on metal 4; the bottom-plate straps sit on via 3.
-set cap_shapes [lindex $dev_cap 1]
-set cap_m3_bottom [expr {$cap_y + [lindex [lsort -integer -index 1 [dict get $cap_shapes metal3]] 0 1] * 0.005}]
 set plate_top [expr {$cap_y + $cap_half_h}]
 set top_stubs {}
 foreach r [dict get $cap_shapes metal4] {
@@ -379,6 +444,7 @@ foreach name {wp1 wp2 sp} dev [list $dev_wp $dev_wp $dev_sp] {
 set nw_out [expr {-$pos(sp) + [half $dev_sp] + 2.5}]
 set pos(dw) -3.2
 set reach [expr {$nw_out + 6.0}]
+set vss_x [expr {$edge - 7.0}]
 
 # drawn wells of one stage, for the parasitic devices of xschem/vpp_pump_wells.sch
 set pw_w [expr {$dnw_x - 1.5 - $strip}]
@@ -402,6 +468,20 @@ foreach stage {1 2} {
     pair nwell -$xo [expr {$y - $yo}] -$xi [expr {$y + $yo}]
     rect nwell -$strip [expr {$y - $yi}] $strip [expr {$y + $yi}]
     pair nwell -$nw_out [expr {$y - 9.5}] -$nw_in [expr {$y + 9.5}]
+
+    # n-taps along the deep n-well's ring, tied to its track at the centre
+    ring mvnsubdiff mvnsubdiffcont -$dnw_x [expr {$y - $dnw_y}] $dnw_x [expr {$y + $dnw_y}]
+    stack 0 [expr {$y + $dnw_y}] 1 3 0 0.6
+    rect metal3 -0.3 [expr {$y + $dnw_y}] 0.3 [tk $stage wells]
+    stack 0 [tk $stage wells] 3 4 0 0.6
+
+    # substrate guard ring around the stage, tied to vss
+    set guard_x [expr {$nw_out + 3.0}]
+    set guard_y [expr {$y - 16.0}]
+    ring psubdiff psubdiffcont -$guard_x $guard_y $guard_x [expr {$y + 16.0}]
+    stack -60.0 $guard_y 1 4 1 0.6
+    pair metal4 -$vss_x [expr {$guard_y - 0.75}] -59.4 [expr {$guard_y + 0.75}]
+    stack -$vss_x $guard_y 3 4 1 3.0
 
     set mos_of(wn1) [mos $dev_wn $pos(wn1) $y]
     set mos_of(wn2) [mos $dev_wn $pos(wn2) $y]
@@ -476,7 +556,9 @@ foreach stage {1 2} {
     stack $fx $t_a 4 5 1 3.0
 }
 
-# vdd up both sides of the array to stage 1, vmid from stage 1 to stage 2, vpp to the top
+# vss and vdd up both sides of the array, vmid from stage 1 to stage 2, vpp to the top
+pair metal3 [expr {-$vss_x - 1.5}] [lindex $vss_rail 0] [expr {-$vss_x + 1.5}] [expr {$stage_y(2) - 16.0}]
+stack -$vss_x [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}] 2 3 1 3.0 5.0
 set side_x [expr {$edge - 3.0}]
 pair metal3 [expr {-$side_x - 1.5}] [lindex $vdd_rail 0] [expr {-$side_x + 1.5}] [tk 1 in]
 stack -$side_x [expr {[lindex $vdd_rail 0] + 3.0}] 2 3 1 3.0 5.0
