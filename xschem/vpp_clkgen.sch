@@ -206,12 +206,12 @@ C {devices/lab_pin.sym} 2180 1500 0 0 {name=l126 lab=c1p}
 C {devices/lab_pin.sym} 2220 1530 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 2220 1500 0 1 {name=l128 lab=vss}
 T {half the pmos} 2260 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1720 0 0 {name=MPp13 L=0.15 W=16 nf=3 mult=1 ad=3.0933 as=3.0933 pd=22.4933 ps=22.4933 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1720 0 0 {name=MPp13 L=0.15 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1690 0 1 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 80 1720 0 0 {name=l130 lab=e1p}
 C {devices/lab_pin.sym} 120 1750 0 1 {name=l131 lab=phi1p}
 C {devices/lab_pin.sym} 120 1720 0 1 {name=l132 lab=vdd}
-T {1 pF of driver pmos gates, edges under 1 ns at ss} 160 1700 0 0 0.2 0.2 {}
+T {1 pF of driver pmos gates; holds phi1p within 20 mV of vdd while the holding pair moves the output} 160 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1720 0 0 {name=MNp13 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1690 0 1 {name=l133 lab=phi1p}
 C {devices/lab_pin.sym} 500 1720 0 0 {name=l134 lab=e1p}
@@ -296,12 +296,12 @@ C {devices/lab_pin.sym} 80 2380 0 0 {name=l186 lab=e1n}
 C {devices/lab_pin.sym} 120 2410 0 1 {name=l187 lab=phi1n}
 C {devices/lab_pin.sym} 120 2380 0 1 {name=l188 lab=vdd}
 T {0.5 pF of driver nmos gates} 160 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2380 0 0 {name=MNn13 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2380 0 0 {name=MNn13 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2350 0 1 {name=l189 lab=phi1n}
 C {devices/lab_pin.sym} 500 2380 0 0 {name=l190 lab=e1n}
 C {devices/lab_pin.sym} 540 2410 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 540 2380 0 1 {name=l192 lab=vss}
-T {half the pmos} 580 2360 0 0 0.2 0.2 {}
+T {holds phi1n within 20 mV of vss against the driver's Cgd while the holding pair moves the output} 580 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2600 0 0 {name=MPdn2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2570 0 1 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 80 2600 0 0 {name=l194 lab=phi2n}
@@ -374,12 +374,12 @@ C {devices/lab_pin.sym} 2180 2820 0 0 {name=l238 lab=c2p}
 C {devices/lab_pin.sym} 2220 2850 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2220 2820 0 1 {name=l240 lab=vss}
 T {half the pmos} 2260 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3040 0 0 {name=MPp23 L=0.15 W=16 nf=3 mult=1 ad=3.0933 as=3.0933 pd=22.4933 ps=22.4933 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3040 0 0 {name=MPp23 L=0.15 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 3010 0 1 {name=l241 lab=vdd}
 C {devices/lab_pin.sym} 80 3040 0 0 {name=l242 lab=e2p}
 C {devices/lab_pin.sym} 120 3070 0 1 {name=l243 lab=phi2p}
 C {devices/lab_pin.sym} 120 3040 0 1 {name=l244 lab=vdd}
-T {1 pF of driver pmos gates, edges under 1 ns at ss} 160 3020 0 0 0.2 0.2 {}
+T {1 pF of driver pmos gates; holds phi2p within 20 mV of vdd while the holding pair moves the output} 160 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3040 0 0 {name=MNp23 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 3010 0 1 {name=l245 lab=phi2p}
 C {devices/lab_pin.sym} 500 3040 0 0 {name=l246 lab=e2p}
@@ -464,12 +464,12 @@ C {devices/lab_pin.sym} 80 3700 0 0 {name=l298 lab=e2n}
 C {devices/lab_pin.sym} 120 3730 0 1 {name=l299 lab=phi2n}
 C {devices/lab_pin.sym} 120 3700 0 1 {name=l300 lab=vdd}
 T {0.5 pF of driver nmos gates} 160 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3700 0 0 {name=MNn23 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3700 0 0 {name=MNn23 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 3670 0 1 {name=l301 lab=phi2n}
 C {devices/lab_pin.sym} 500 3700 0 0 {name=l302 lab=e2n}
 C {devices/lab_pin.sym} 540 3730 0 1 {name=l303 lab=vss}
 C {devices/lab_pin.sym} 540 3700 0 1 {name=l304 lab=vss}
-T {half the pmos} 580 3680 0 0 0.2 0.2 {}
+T {holds phi2n within 20 mV of vss against the driver's Cgd while the holding pair moves the output} 580 3680 0 0 0.2 0.2 {}
 C {devices/capa.sym} 100 3920 0 0 {name=Cw1 m=1 value=50f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 100 3890 0 1 {name=l305 lab=phi1p}
 C {devices/lab_pin.sym} 100 3950 0 1 {name=l306 lab=vss}
