@@ -22,7 +22,8 @@ vsense vpp load 0
 bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
 cready ready 0 5f
 
-.ic v(vpp)=0 v(xgen.vmid)=0
+* vmid follows the operating point; a 0 V preset left the stage-2 p-well at -0.8 V on the first edge and stopped the run
+.ic v(vpp)=0
 .tran 0.05n 400n 0 0.1n
 .save v(en) v(xgen.xpump.d1a)
 

@@ -21,7 +21,8 @@ cload vpp 0 {cload}
 bsink vpp 0 i={iload}*(1-exp(-max(v(vpp),0)/0.025))
 cready ready 0 5f
 
-.ic v(vpp)=0 v(xgen.vmid)=0
+* vmid follows the operating point; a 0 V preset left the stage-2 p-well at -0.8 V on the first edge and stopped the run
+.ic v(vpp)=0
 * the default charge tolerance (10 fC) lets steps ring on nodes of a few fF, which reads as false stress;
 * the trapezoidal rule still lifted floating stack nodes up to 0.6 V past the rail at a 0.2 ns step, where
 * gear agrees with trapezoidal at a 0.02 ns step within 20 mV on every saved node
