@@ -90,3 +90,37 @@ False stress from the trapezoidal rule
    so did Gear integration at the 0.2 ns step. Over every saved node Gear stayed within 20 mV of the fine
    trapezoidal run, while the coarse trapezoidal run was up to 1.2 V off. The stress run integrates with Gear
    now. Its run time at ff fell from about 150 s to 115 s.
+
+Driver outputs lifted past the rail in the dead time
+   In the first landing's stress run at ff the outputs of the final drivers reached 2.19 V. In the dead time
+   both devices of a driver are off and the output floats on about 3 pF. The turn-off charge of the large PMOS
+   lifts it, and the other phase's edges reach it through the flying node and the gates of the cross-coupled
+   switches. Without a remedy the drawn pump at ff and 200 uA lets d1b and d2a peak at 2.25 and 2.34 V. A
+   holding pair now sits on each output, gated by the opposite split gate, and holds the output through the
+   dead time (1.996 V peak, 4 mV dip, at a cost of 0.3 points of efficiency at ff). Narrower turn-off
+   predrivers, tried first, lengthened the float at start-up and let d1b reach 2.09 V. An interlock that held
+   each PMOS turn-on until the other phase's NMOS had turned on was dropped too, because at the first edge after
+   en the falling output pushed its flying node, still near 0 V, below ground (d1b at -0.42 V).
+
+Split gates kicked by the holding pair
+   The holding pair moves the output a little during the dead time, and that edge reaches the held split gate
+   through the large device's gate-drain capacitance. phi1n dipped to -21 mV and phi2p rose to 2.002 V at ff,
+   which is 2.00 V across the holding NMOS. The predriver devices that hold the split gates are wider (24 um
+   PMOS, 8 um NMOS), and the gates now stay within 20 mV of the rails.
+
+vmid preset stopped the ramp
+   After the pump split, vmid became a port, so the benches' 0 V preset of vmid took effect again. On the first
+   pump edge the stage-2 p-well fell to -0.8 V, and ngspice either stopped with a step too small (stress) or
+   crawled for more than 27 CPU minutes (ramp at tt). The ramp, stress and startup benches leave vmid to the
+   operating point, and the ramp at tt runs in 107 s.
+
+Ring corners and the vss rail of the drawn pump
+   The first tap rings overlapped at their corners, so their contact arrays met (licon, li, mcon and metal 1
+   spacing). Diffusion, li and metal 1 now run through each corner and the contacts stop 0.3 um short. The vss
+   rail was placed from the capacitor generator's bounding box, 0.04 um from the real bottom plate (capm.2b_a,
+   capm.11, m3.3cd). The edge now comes from the array's outer metal 3.
+
+Missing via cuts on the holding pairs
+   The 4 um fingers of the holding pairs left via 1 areas only 0.24 um tall. Magic's extraction of its own
+   database showed them connected, but the GDS had no cuts, and LVS on the GDS found 20 floating source and
+   drain nets. The straps move inward on short fingers.
