@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1880 450 0 0 {name=l51 lab=kickb}
 C {devices/lab_pin.sym} 1920 420 0 1 {name=l52 lab=pg}
 C {devices/lab_pin.sym} 1920 450 0 1 {name=l53 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=Rdiv1 W=0.35 L=400.45 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 420 0 0 {name=l54 lab=vdd}
+C {devices/lab_pin.sym} 2200 420 0 0 {name=l54 lab=vtop}
 C {devices/lab_pin.sym} 2200 480 0 0 {name=l55 lab=vx}
 C {devices/lab_pin.sym} 2180 450 0 0 {name=l56 lab=vss}
 T {three equal units, 1.5 uA} 2230 390 0 0 0.2 0.2 {}
@@ -92,14 +92,14 @@ C {devices/lab_pin.sym} 2500 480 0 0 {name=l58 lab=vdm}
 C {devices/lab_pin.sym} 2480 450 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=Rdiv3 W=0.35 L=400.45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l60 lab=vdm}
-C {devices/lab_pin.sym} 400 730 0 0 {name=l61 lab=vxb}
+C {devices/lab_pin.sym} 400 730 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=Mdivsw L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 670 0 1 {name=l63 lab=vxb}
-C {devices/lab_pin.sym} 680 700 0 0 {name=l64 lab=enp}
-C {devices/lab_pin.sym} 720 730 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 720 700 0 1 {name=l66 lab=vss}
-T {divider off with en low} 740 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=Mdivsw L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 670 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 680 700 0 0 {name=l64 lab=enb}
+C {devices/lab_pin.sym} 720 730 0 1 {name=l65 lab=vtop}
+C {devices/lab_pin.sym} 720 700 0 1 {name=l66 lab=vdd}
+T {divider off at the top, so vx and the OTA tail rest at vss with en low} 740 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=Mtsw L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 730 0 1 {name=l67 lab=rt}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l68 lab=enb}
@@ -228,3 +228,37 @@ T {pole near 300 kHz} 730 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1450 0 0 {name=Cflt model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1420 0 0 {name=l151 lab=vref_f}
 C {devices/lab_pin.sym} 1000 1480 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1450 0 0 {name=Modhold L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1420 0 1 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 1280 1450 0 0 {name=l154 lab=dlyb}
+C {devices/lab_pin.sym} 1320 1480 0 1 {name=l155 lab=od}
+C {devices/lab_pin.sym} 1320 1450 0 1 {name=l156 lab=vdd}
+T {holds od at vdd with en low and through the kick, while M2 turns on before the tail current flows} 1340 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1450 0 0 {name=MNdlyb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1420 0 1 {name=l1571 lab=dlyb}
+C {devices/lab_pin.sym} 1580 1450 0 0 {name=l1572 lab=dly}
+C {devices/lab_pin.sym} 1620 1480 0 1 {name=l1573 lab=vss}
+C {devices/lab_pin.sym} 1620 1450 0 1 {name=l1574 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1450 0 0 {name=MPdlyb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1420 0 1 {name=l1611 lab=vdd}
+C {devices/lab_pin.sym} 1880 1450 0 0 {name=l1612 lab=dly}
+C {devices/lab_pin.sym} 1920 1480 0 1 {name=l1613 lab=dlyb}
+C {devices/lab_pin.sym} 1920 1450 0 1 {name=l1614 lab=vdd}
+T {minimum} 1640 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1450 0 0 {name=Ckickb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1420 0 1 {name=l1651 lab=kickb}
+C {devices/lab_pin.sym} 2200 1480 0 1 {name=l1652 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1450 0 0 {name=Ckick model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1420 0 1 {name=l1671 lab=kick}
+C {devices/lab_pin.sym} 2500 1480 0 1 {name=l1672 lab=vss}
+T {slow the kick edges, so the en edge does not carry through the nand onto kick} 2230 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1700 0 0 {name=Mpgdum L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1670 0 1 {name=l169 lab=pg}
+C {devices/lab_pin.sym} 1580 1700 0 0 {name=l170 lab=enb}
+C {devices/lab_pin.sym} 1620 1730 0 1 {name=l171 lab=pg}
+C {devices/lab_pin.sym} 1620 1700 0 1 {name=l172 lab=vdd}
+T {dummy, half of Mpgoff: takes back the charge Mpgoff leaves on pg as en rises} 1640 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1700 0 0 {name=Cenb model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1670 0 1 {name=l173 lab=enb}
+C {devices/lab_pin.sym} 1900 1730 0 1 {name=l174 lab=vss}
+T {slows enb against the fast en edge} 1930 1640 0 0 0.2 0.2 {}
