@@ -55,11 +55,11 @@ C {devices/lab_pin.sym} 120 650 0 1 {name=l27 lab=vctl}
 C {devices/lab_pin.sym} 120 620 0 1 {name=l28 lab=vdd}
 T {x5 of the diode: I_lo = 2 I_ref} 160 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 840 0 0 {name=MN1 L=1 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 810 0 1 {name=l29 lab=pa}
+C {devices/lab_pin.sym} 120 810 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 80 840 0 0 {name=l30 lab=tap_hi}
 C {devices/lab_pin.sym} 120 870 0 1 {name=l31 lab=sa}
 C {devices/lab_pin.sym} 120 840 0 1 {name=l32 lab=vss}
-T {lvt for headroom at ss 1.62 V} 160 820 0 0 0.2 0.2 {}
+T {lvt for headroom at ss 1.62 V; drain on vdd, as its current is not used} 160 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 840 0 0 {name=MN2 L=1 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 810 0 1 {name=l33 lab=pb}
 C {devices/lab_pin.sym} 500 840 0 0 {name=l34 lab=vref_f}
@@ -76,12 +76,6 @@ C {devices/lab_pin.sym} 1360 810 0 1 {name=l40 lab=sb}
 C {devices/lab_pin.sym} 1360 870 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 1340 840 0 0 {name=l42 lab=vss}
 T {matches R1} 1420 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 840 0 0 {name=MPa L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1800 810 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1760 840 0 0 {name=l44 lab=pa}
-C {devices/lab_pin.sym} 1800 870 0 1 {name=l45 lab=pa}
-C {devices/lab_pin.sym} 1800 840 0 1 {name=l46 lab=vdd}
-T {lvt load keeps the pair saturated at 1.62 V} 1840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 840 0 0 {name=MPb L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 810 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 2180 840 0 0 {name=l48 lab=pb}
@@ -114,19 +108,40 @@ C {devices/lab_pin.sym} 960 1280 0 1 {name=l66 lab=vss}
 T {power-down, vctl to vss} 1000 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1280 0 0 {name=MPoffl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1250 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1340 1280 0 0 {name=l68 lab=en}
+C {devices/lab_pin.sym} 1340 1280 0 0 {name=l68 lab=bok}
 C {devices/lab_pin.sym} 1380 1310 0 1 {name=l69 lab=plo}
 C {devices/lab_pin.sym} 1380 1280 0 1 {name=l70 lab=vdd}
-T {power-down} 1420 1260 0 0 0.2 0.2 {}
+T {holds plo until ibias is up} 1420 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 1280 0 0 {name=MPoffb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1250 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 1760 1280 0 0 {name=l72 lab=en}
+C {devices/lab_pin.sym} 1760 1280 0 0 {name=l72 lab=bok}
 C {devices/lab_pin.sym} 1800 1310 0 1 {name=l73 lab=pb}
 C {devices/lab_pin.sym} 1800 1280 0 1 {name=l74 lab=vdd}
-T {power-down} 1840 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1280 0 0 {name=MPoffa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1250 0 1 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 2180 1280 0 0 {name=l76 lab=en}
-C {devices/lab_pin.sym} 2220 1310 0 1 {name=l77 lab=pa}
-C {devices/lab_pin.sym} 2220 1280 0 1 {name=l78 lab=vdd}
-T {power-down} 2260 1260 0 0 0.2 0.2 {}
+T {holds pb until ibias is up} 1840 1260 0 0 0.2 0.2 {}
+T {bias detector: bok rises once ibias passes 0.56 to 0.67 V (ff to ss, 0.1 V and 0.06 V under its final value), so the diode loads are released only when their sinks conduct} 100 1480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MPdet L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1610 0 1 {name=ld11 lab=vdd}
+C {devices/lab_pin.sym} 80 1640 0 0 {name=ld12 lab=vss}
+C {devices/lab_pin.sym} 120 1670 0 1 {name=ld13 lab=nob}
+C {devices/lab_pin.sym} 120 1640 0 1 {name=ld14 lab=vdd}
+T {long, about 1 uA} 160 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1640 0 0 {name=MNdet L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1610 0 1 {name=ld21 lab=nob}
+C {devices/lab_pin.sym} 500 1640 0 0 {name=ld22 lab=ibias}
+C {devices/lab_pin.sym} 540 1670 0 1 {name=ld23 lab=vss}
+C {devices/lab_pin.sym} 540 1640 0 1 {name=ld24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1640 0 0 {name=MPbok L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1610 0 1 {name=ld31 lab=vdd}
+C {devices/lab_pin.sym} 920 1640 0 0 {name=ld32 lab=nob}
+C {devices/lab_pin.sym} 960 1670 0 1 {name=ld33 lab=bok}
+C {devices/lab_pin.sym} 960 1640 0 1 {name=ld34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1640 0 0 {name=MNbok L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1610 0 1 {name=ld41 lab=bok}
+C {devices/lab_pin.sym} 1340 1640 0 0 {name=ld42 lab=nob}
+C {devices/lab_pin.sym} 1380 1670 0 1 {name=ld43 lab=vss}
+C {devices/lab_pin.sym} 1380 1640 0 1 {name=ld44 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1640 0 0 {name=Cen model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1610 0 1 {name=ld51 lab=en_n}
+C {devices/lab_pin.sym} 1780 1670 0 1 {name=ld52 lab=vss}
+T {slows en_n against the fast en edge} 1810 1580 0 0 0.2 0.2 {}
+T {short: little gate charge} 580 1620 0 0 0.2 0.2 {}
