@@ -262,3 +262,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1700 0 0 {name=Cenb model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1900 1670 0 1 {name=l173 lab=enb}
 C {devices/lab_pin.sym} 1900 1730 0 1 {name=l174 lab=vss}
 T {slows enb against the fast en edge} 1930 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1700 0 0 {name=Moddum L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1670 0 1 {name=l175 lab=od}
+C {devices/lab_pin.sym} 2180 1700 0 0 {name=l176 lab=dlys}
+C {devices/lab_pin.sym} 2220 1730 0 1 {name=l177 lab=od}
+C {devices/lab_pin.sym} 2220 1700 0 1 {name=l178 lab=vdd}
+T {dummy, half of Modhold: takes back its charge as dlys falls} 2240 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Cvtop model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1670 0 1 {name=l179 lab=vtop}
+C {devices/lab_pin.sym} 2500 1730 0 1 {name=l180 lab=vss}
+T {holds vtop while Mdivsw turns on} 2530 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1950 0 0 {name=MNdlys L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1920 0 1 {name=l181 lab=dlys}
+C {devices/lab_pin.sym} 380 1950 0 0 {name=l182 lab=dlyb}
+C {devices/lab_pin.sym} 420 1980 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 420 1950 0 1 {name=l184 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1950 0 0 {name=MPdlys L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1920 0 1 {name=l185 lab=vdd}
+C {devices/lab_pin.sym} 680 1950 0 0 {name=l186 lab=dlyb}
+C {devices/lab_pin.sym} 720 1980 0 1 {name=l187 lab=dlys}
+C {devices/lab_pin.sym} 720 1950 0 1 {name=l188 lab=vdd}
+T {minimum; dlys falls just after Modhold lets go} 440 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1950 0 0 {name=Cdlys model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1920 0 1 {name=l189 lab=dlys}
+C {devices/lab_pin.sym} 1000 1980 0 1 {name=l190 lab=vss}
+T {slows dlys} 1030 1890 0 0 0.2 0.2 {}

@@ -266,3 +266,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1940 0 0 {name=Cclk model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1780 1910 0 1 {name=l131 lab=clk}
 C {devices/lab_pin.sym} 1780 1970 0 1 {name=l132 lab=vss}
 T {clk edges near 0.5 ns, also against the kick of the clkgen latch through its pass gate} 1840 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1940 0 0 {name=Ccb model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1910 0 1 {name=l135 lab=cb}
+C {devices/lab_pin.sym} 2200 1970 0 1 {name=l136 lab=vss}
+T {slows cb} 2230 1920 0 0 0.2 0.2 {}

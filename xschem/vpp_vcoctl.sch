@@ -118,19 +118,19 @@ C {devices/lab_pin.sym} 1760 1280 0 0 {name=l72 lab=bok}
 C {devices/lab_pin.sym} 1800 1310 0 1 {name=l73 lab=pb}
 C {devices/lab_pin.sym} 1800 1280 0 1 {name=l74 lab=vdd}
 T {holds pb until ibias is up} 1840 1260 0 0 0.2 0.2 {}
-T {bias detector: bok rises once ibias passes 0.56 to 0.67 V (ff to ss, 0.1 V and 0.06 V under its final value), so the diode loads are released only when their sinks conduct} 100 1480 0 0 0.3 0.3 {}
+T {bias detector: bok rises once ibias passes 0.44 to 0.65 V, at least 0.1 V under its final value, and releases the diode loads slowly, so plo and pb fall while their sinks conduct} 100 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MPdet L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1610 0 1 {name=ld11 lab=vdd}
 C {devices/lab_pin.sym} 80 1640 0 0 {name=ld12 lab=vss}
 C {devices/lab_pin.sym} 120 1670 0 1 {name=ld13 lab=nob}
 C {devices/lab_pin.sym} 120 1640 0 1 {name=ld14 lab=vdd}
 T {long, about 1 uA} 160 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1640 0 0 {name=MNdet L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1640 0 0 {name=MNdet L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1610 0 1 {name=ld21 lab=nob}
 C {devices/lab_pin.sym} 500 1640 0 0 {name=ld22 lab=ibias}
 C {devices/lab_pin.sym} 540 1670 0 1 {name=ld23 lab=vss}
 C {devices/lab_pin.sym} 540 1640 0 1 {name=ld24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1640 0 0 {name=MPbok L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1640 0 0 {name=MPbok L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1610 0 1 {name=ld31 lab=vdd}
 C {devices/lab_pin.sym} 920 1640 0 0 {name=ld32 lab=nob}
 C {devices/lab_pin.sym} 960 1670 0 1 {name=ld33 lab=bok}
@@ -144,4 +144,38 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1640 0 0 {name=Cen model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1780 1610 0 1 {name=ld51 lab=en_n}
 C {devices/lab_pin.sym} 1780 1670 0 1 {name=ld52 lab=vss}
 T {slows en_n against the fast en edge} 1810 1580 0 0 0.2 0.2 {}
-T {short: little gate charge} 580 1620 0 0 0.2 0.2 {}
+T {wide for a low trip, short for little gate charge} 580 1620 0 0 0.2 0.2 {}
+T {long, with Cbok: bok rises in a few ns} 980 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1640 0 0 {name=Cbok model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1610 0 1 {name=ld61 lab=bok}
+C {devices/lab_pin.sym} 2200 1670 0 1 {name=ld62 lab=vss}
+T {vctl held at vss until MPlo conducts: a falling plo or pb would otherwise couple vctl below vss} 100 1920 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=MPlon L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2050 0 1 {name=lh11 lab=vdd}
+C {devices/lab_pin.sym} 80 2080 0 0 {name=lh12 lab=plo}
+C {devices/lab_pin.sym} 120 2110 0 1 {name=lh13 lab=lon}
+C {devices/lab_pin.sym} 120 2080 0 1 {name=lh14 lab=vdd}
+T {same threshold as MPlo, a tenth of its width} 160 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2080 0 0 {name=MNlon L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2050 0 1 {name=lh21 lab=lon}
+C {devices/lab_pin.sym} 500 2080 0 0 {name=lh22 lab=vdd}
+C {devices/lab_pin.sym} 540 2110 0 1 {name=lh23 lab=vss}
+C {devices/lab_pin.sym} 540 2080 0 1 {name=lh24 lab=vss}
+T {long, a few uA; at L=20 the ss model fails to converge at -20 C} 580 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2080 0 0 {name=MPloff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2050 0 1 {name=lh31 lab=vdd}
+C {devices/lab_pin.sym} 920 2080 0 0 {name=lh32 lab=lon}
+C {devices/lab_pin.sym} 960 2110 0 1 {name=lh33 lab=loff}
+C {devices/lab_pin.sym} 960 2080 0 1 {name=lh34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2080 0 0 {name=MNloff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 2050 0 1 {name=lh41 lab=loff}
+C {devices/lab_pin.sym} 1340 2080 0 0 {name=lh42 lab=lon}
+C {devices/lab_pin.sym} 1380 2110 0 1 {name=lh43 lab=vss}
+C {devices/lab_pin.sym} 1380 2080 0 1 {name=lh44 lab=vss}
+T {minimum} 980 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2080 0 0 {name=MNvhold L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 2050 0 1 {name=lh51 lab=vctl}
+C {devices/lab_pin.sym} 1760 2080 0 0 {name=lh52 lab=loff}
+C {devices/lab_pin.sym} 1800 2110 0 1 {name=lh53 lab=vss}
+C {devices/lab_pin.sym} 1800 2080 0 1 {name=lh54 lab=vss}
+T {minimum, as MNoffc} 1840 2060 0 0 0.2 0.2 {}
