@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1760 1280 0 0 {name=l72 lab=bok}
 C {devices/lab_pin.sym} 1800 1310 0 1 {name=l73 lab=pb}
 C {devices/lab_pin.sym} 1800 1280 0 1 {name=l74 lab=vdd}
 T {holds pb until ibias is up} 1840 1260 0 0 0.2 0.2 {}
-T {bias detector: bok rises once ibias passes 0.44 to 0.65 V, at least 0.1 V under its final value, and releases the diode loads slowly, so plo and pb fall while their sinks conduct} 100 1480 0 0 0.3 0.3 {}
+T {bias detector: bok rises once ibias passes 0.44 V (ff) to 0.70 V (ss, 1.98 V, -20 C), 0.2 to 0.06 V under its final value, and releases the diode loads slowly, so plo and pb fall while their sinks conduct} 100 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MPdet L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1610 0 1 {name=ld11 lab=vdd}
 C {devices/lab_pin.sym} 80 1640 0 0 {name=ld12 lab=vss}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 540 2050 0 1 {name=lh21 lab=lon}
 C {devices/lab_pin.sym} 500 2080 0 0 {name=lh22 lab=vdd}
 C {devices/lab_pin.sym} 540 2110 0 1 {name=lh23 lab=vss}
 C {devices/lab_pin.sym} 540 2080 0 1 {name=lh24 lab=vss}
-T {long, a few uA; at L=20 the ss model fails to converge at -20 C} 580 2060 0 0 0.2 0.2 {}
+T {long, a few uA; L=20 stalls the operating point at ss, -20 C} 580 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 2080 0 0 {name=MPloff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2050 0 1 {name=lh31 lab=vdd}
 C {devices/lab_pin.sym} 920 2080 0 0 {name=lh32 lab=lon}
