@@ -19,7 +19,7 @@ rpp vpp_s vpp 10
 xdiv vpp 0 tap tap_hi vpp_divider
 
 vsupc vddc 0 {vdd}
-xcomp vddc 0 en tap vref_f ibias_comp run ready vpp_comp
+xcomp vddc 0 en tap vref_f ibias_comp run ready valid vpp_comp
 
 * run and ready loads: a few gates
 xl1 run 0 0 vdd vdd runl1 sky130_fd_sc_hd__inv_2

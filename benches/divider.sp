@@ -13,7 +13,7 @@ rreference vref_source vref 10k
 ven_b en_b 0 0
 xenable en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 xbias vdd 0 en vref vref_f ibias_comp ibias_ctl vpp_bias
-xcomp vdd 0 en tap vref_f ibias_comp run ready vpp_comp
+xcomp vdd 0 en tap vref_f ibias_comp run ready valid vpp_comp
 xctl vdd 0 en tap_hi vref_f ibias_ctl vctl vpp_vcoctl
 xrun run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
 xvctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -22,7 +22,7 @@ cready ready 0 5f
 * same divider on a 1 V/us ramp, to read the lag of tap behind vpp
 vramp vpr 0 pwl(0 0 3u 3 4u 3)
 xdiv2 vpr 0 tap2 tap_hi2 vpp_divider
-xcomp2 vdd 0 en tap2 vref_f ibias_comp2 run2 ready2 vpp_comp
+xcomp2 vdd 0 en tap2 vref_f ibias_comp2 run2 ready2 valid2 vpp_comp
 xctl2 vdd 0 en tap_hi2 vref_f ibias_ctl2 vctl2 vpp_vcoctl
 xbias2 vdd 0 en vref vref_f2 ibias_comp2 ibias_ctl2 vpp_bias
 xrun2 run2 0 0 vdd vdd run2_b sky130_fd_sc_hd__inv_2

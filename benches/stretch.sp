@@ -14,10 +14,10 @@
 .subckt vpp_gen_fixed vdd vss vref en vpp ready clk_in
 xbias vdd vss en vref vref_f ibias_comp ibias_ctl vpp_bias
 xdiv vpp vss tap tap_hi vpp_divider
-xcomp vdd vss en tap vref_f ibias_comp run ready vpp_comp
+xcomp vdd vss en tap vref_f ibias_comp run ready valid vpp_comp
 xctl vdd vss en tap_hi vref_f ibias_ctl vctl vpp_vcoctl
 xbuffer clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_4
-xclk vdd vss en run clk phi1p phi1n phi2p phi2n vpp_clkgen
+xclk vdd vss valid run clk phi1p phi1n phi2p phi2n vpp_clkgen
 xpump vdd vss phi1p phi1n phi2p phi2n vpp vpp_pump
 .ends vpp_gen_fixed
 

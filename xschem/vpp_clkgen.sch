@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -400 100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 140 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 180 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -400 180 0 0 {name=p3 lab=valid}
 C {devices/ipin.sym} -400 220 0 0 {name=p4 lab=run}
 C {devices/ipin.sym} -400 260 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -400 300 0 0 {name=p6 lab=phi1p}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 120 400 0 1 {name=l4 lab=vdd}
 T {minimum: sets the stop path} 160 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MPgb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 370 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l6 lab=valid}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l7 lab=gate_n}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l8 lab=vdd}
 T {parallel pmos} 580 380 0 0 0.2 0.2 {}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 960 400 0 1 {name=l12 lab=vss}
 T {series nmos} 1000 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 400 0 0 {name=MNgb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 370 0 1 {name=l13 lab=rg}
-C {devices/lab_pin.sym} 1340 400 0 0 {name=l14 lab=en}
+C {devices/lab_pin.sym} 1340 400 0 0 {name=l14 lab=valid}
 C {devices/lab_pin.sym} 1380 430 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1380 400 0 1 {name=l16 lab=vss}
 T {series nmos} 1420 380 0 0 0.2 0.2 {}
@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 2180 400 0 0 {name=l22 lab=gate_n}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l24 lab=vss}
 T {half the pmos} 2260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 620 0 0 {name=MNt L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 620 0 0 {name=MNt L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 590 0 1 {name=l25 lab=x}
 C {devices/lab_pin.sym} 80 620 0 0 {name=l26 lab=gate}
 C {devices/lab_pin.sym} 120 650 0 1 {name=l27 lab=clk}
 C {devices/lab_pin.sym} 120 620 0 1 {name=l28 lab=vss}
-T {latch input} 160 600 0 0 0.2 0.2 {}
+T {latch input, as wide as MPt so the gate edges cancel on x} 160 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 620 0 0 {name=MPt L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 590 0 1 {name=l29 lab=clk}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l30 lab=gate_n}
@@ -67,49 +67,37 @@ C {devices/lab_pin.sym} 960 590 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 920 620 0 0 {name=l34 lab=x}
 C {devices/lab_pin.sym} 960 650 0 1 {name=l35 lab=y}
 C {devices/lab_pin.sym} 960 620 0 1 {name=l36 lab=vdd}
-T {en low resets to phase 1 high} 1000 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 620 0 0 {name=MPyb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 590 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1340 620 0 0 {name=l38 lab=en}
-C {devices/lab_pin.sym} 1380 650 0 1 {name=l39 lab=y}
-C {devices/lab_pin.sym} 1380 620 0 1 {name=l40 lab=vdd}
-T {parallel pmos} 1420 600 0 0 0.2 0.2 {}
+T {y follows x alone, so en low moves no phase} 1000 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 620 0 0 {name=MNya L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 590 0 1 {name=l41 lab=y}
 C {devices/lab_pin.sym} 1760 620 0 0 {name=l42 lab=x}
-C {devices/lab_pin.sym} 1800 650 0 1 {name=l43 lab=ry}
+C {devices/lab_pin.sym} 1800 650 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1800 620 0 1 {name=l44 lab=vss}
-T {series nmos} 1840 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 620 0 0 {name=MNyb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 590 0 1 {name=l45 lab=ry}
-C {devices/lab_pin.sym} 2180 620 0 0 {name=l46 lab=en}
-C {devices/lab_pin.sym} 2220 650 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 2220 620 0 1 {name=l48 lab=vss}
-T {series nmos} 2260 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 840 0 0 {name=MPfa L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 810 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 80 840 0 0 {name=l50 lab=y}
-C {devices/lab_pin.sym} 120 870 0 1 {name=l51 lab=k1}
-C {devices/lab_pin.sym} 120 840 0 1 {name=l52 lab=vdd}
-T {keeper, off while transparent} 160 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 840 0 0 {name=MPfb L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 810 0 1 {name=l53 lab=k1}
-C {devices/lab_pin.sym} 500 840 0 0 {name=l54 lab=gate}
-C {devices/lab_pin.sym} 540 870 0 1 {name=l55 lab=x}
-C {devices/lab_pin.sym} 540 840 0 1 {name=l56 lab=vdd}
-T {weak keeper} 580 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 840 0 0 {name=MNfb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 810 0 1 {name=l57 lab=x}
-C {devices/lab_pin.sym} 920 840 0 0 {name=l58 lab=gate_n}
-C {devices/lab_pin.sym} 960 870 0 1 {name=l59 lab=k2}
-C {devices/lab_pin.sym} 960 840 0 1 {name=l60 lab=vss}
-T {weak keeper} 1000 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 840 0 0 {name=MNfa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 810 0 1 {name=l61 lab=k2}
-C {devices/lab_pin.sym} 1340 840 0 0 {name=l62 lab=y}
-C {devices/lab_pin.sym} 1380 870 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1380 840 0 1 {name=l64 lab=vss}
-T {weak keeper} 1420 820 0 0 0.2 0.2 {}
+T {half the pmos} 1840 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 840 0 0 {name=MPhold L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 810 0 1 {name=l2000 lab=vdd}
+C {devices/lab_pin.sym} 80 840 0 0 {name=l2001 lab=y}
+C {devices/lab_pin.sym} 120 870 0 1 {name=l2002 lab=hold}
+C {devices/lab_pin.sym} 120 840 0 1 {name=l2003 lab=vdd}
+T {weak keeper inverter, always driven} 160 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=MNhold L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 810 0 1 {name=l2004 lab=hold}
+C {devices/lab_pin.sym} 500 840 0 0 {name=l2005 lab=y}
+C {devices/lab_pin.sym} 540 870 0 1 {name=l2006 lab=vss}
+C {devices/lab_pin.sym} 540 840 0 1 {name=l2007 lab=vss}
+T {weak keeper inverter} 580 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 840 0 0 {name=MNkeep L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 810 0 1 {name=l2008 lab=x}
+C {devices/lab_pin.sym} 920 840 0 0 {name=l2009 lab=gate_n}
+C {devices/lab_pin.sym} 960 870 0 1 {name=l2010 lab=hold}
+C {devices/lab_pin.sym} 960 840 0 1 {name=l2011 lab=vss}
+T {keeper pass gate; no stack node to float} 1000 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 840 0 0 {name=MPkeep L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 810 0 1 {name=l2012 lab=hold}
+C {devices/lab_pin.sym} 1340 840 0 0 {name=l2013 lab=gate}
+C {devices/lab_pin.sym} 1380 870 0 1 {name=l2014 lab=x}
+C {devices/lab_pin.sym} 1380 840 0 1 {name=l2015 lab=vdd}
+T {same width as MNkeep, so the gate edges cancel on x} 1420 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1060 0 0 {name=MPa1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1030 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 80 1060 0 0 {name=l66 lab=y}

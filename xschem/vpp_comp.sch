@@ -12,6 +12,7 @@ C {devices/ipin.sym} 0 200 0 0 {name=p5 lab=vref_f}
 C {devices/ipin.sym} 0 240 0 0 {name=p6 lab=ibias}
 C {devices/opin.sym} 200 280 0 0 {name=p7 lab=run}
 C {devices/opin.sym} 200 320 0 0 {name=p8 lab=ready}
+C {devices/opin.sym} 200 360 0 0 {name=p9 lab=valid}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=en}
@@ -254,7 +255,7 @@ C {devices/lab_pin.sym} 1320 1450 0 1 {name=l174 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1450 0 0 {name=MNrqba L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1420 0 1 {name=l175 lab=qb}
 C {devices/lab_pin.sym} 1580 1450 0 0 {name=l176 lab=above}
-C {devices/lab_pin.sym} 1620 1480 0 1 {name=l177 lab=vss}
+C {devices/lab_pin.sym} 1620 1480 0 1 {name=l177 lab=rset}
 C {devices/lab_pin.sym} 1620 1450 0 1 {name=l178 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1450 0 0 {name=MNrqbb L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1420 0 1 {name=l179 lab=qb}
@@ -291,3 +292,100 @@ C {devices/lab_pin.sym} 1320 1970 0 1 {name=l901 lab=vss}
 C {devices/lab_pin.sym} 1320 2000 0 1 {name=l902 lab=vss}
 C {devices/lab_pin.sym} 1320 2030 0 1 {name=l903 lab=vss}
 T {0.2 pF on hs: both steering switches are off as en rises, and the channel charge of Mhyst would lift hs by volts} 1400 1990 0 0 0.2 0.2 {}
+T {ready sets only once valid is high} 1040 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1700 0 0 {name=MNrqbv L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1670 0 1 {name=l2000 lab=rset}
+C {devices/lab_pin.sym} 1580 1700 0 0 {name=l2001 lab=valid}
+C {devices/lab_pin.sym} 1620 1730 0 1 {name=l2002 lab=vss}
+C {devices/lab_pin.sym} 1620 1700 0 1 {name=l2003 lab=vss}
+T {in series with MNrqba} 1660 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1700 0 0 {name=MPrqbv L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1670 0 1 {name=l2004 lab=vdd}
+C {devices/lab_pin.sym} 1880 1700 0 0 {name=l2005 lab=valid}
+C {devices/lab_pin.sym} 1920 1730 0 1 {name=l2006 lab=rqbm}
+C {devices/lab_pin.sym} 1920 1700 0 1 {name=l2007 lab=vdd}
+T {parallel to MPrqba} 1960 1680 0 0 0.2 0.2 {}
+T {valid: a fixed settle time after the bias starts, sized at ss, or at once with VPP far below target} 400 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2250 0 0 {name=MPtpre L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2220 0 1 {name=l2008 lab=vdd}
+C {devices/lab_pin.sym} 380 2250 0 0 {name=l2009 lab=enp}
+C {devices/lab_pin.sym} 420 2280 0 1 {name=l2010 lab=tcap}
+C {devices/lab_pin.sym} 420 2250 0 1 {name=l2011 lab=vdd}
+T {precharge while en is low} 460 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2250 0 0 {name=MNtim L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2220 0 1 {name=l2012 lab=tcap}
+C {devices/lab_pin.sym} 680 2250 0 0 {name=l2013 lab=ibias}
+C {devices/lab_pin.sym} 720 2280 0 1 {name=l2014 lab=vss}
+C {devices/lab_pin.sym} 720 2250 0 1 {name=l2015 lab=vss}
+T {a quarter of ibias, off until the bias starts} 760 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=8.66 L=8.66 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2220 0 0 {name=l2016 lab=tcap}
+C {devices/lab_pin.sym} 1000 2280 0 0 {name=l2017 lab=vss}
+T {150 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2220 0 1 {name=l2018 lab=vdd}
+C {devices/lab_pin.sym} 1280 2250 0 0 {name=l2019 lab=tcap}
+C {devices/lab_pin.sym} 1320 2280 0 1 {name=l2020 lab=tq}
+C {devices/lab_pin.sym} 1320 2250 0 1 {name=l2021 lab=vdd}
+T {slow ramp in} 1360 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2250 0 0 {name=MNv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2220 0 1 {name=l2022 lab=tq}
+C {devices/lab_pin.sym} 1580 2250 0 0 {name=l2023 lab=tcap}
+C {devices/lab_pin.sym} 1620 2280 0 1 {name=l2024 lab=vss}
+C {devices/lab_pin.sym} 1620 2250 0 1 {name=l2025 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2250 0 0 {name=MPv2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2220 0 1 {name=l2026 lab=vdd}
+C {devices/lab_pin.sym} 1880 2250 0 0 {name=l2027 lab=tq}
+C {devices/lab_pin.sym} 1920 2280 0 1 {name=l2028 lab=validb}
+C {devices/lab_pin.sym} 1920 2250 0 1 {name=l2029 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2250 0 0 {name=MNv2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2220 0 1 {name=l2030 lab=validb}
+C {devices/lab_pin.sym} 2180 2250 0 0 {name=l2031 lab=tq}
+C {devices/lab_pin.sym} 2220 2280 0 1 {name=l2032 lab=vss}
+C {devices/lab_pin.sym} 2220 2250 0 1 {name=l2033 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2500 0 0 {name=MPv3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2470 0 1 {name=l2034 lab=vdd}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l2035 lab=validb}
+C {devices/lab_pin.sym} 420 2530 0 1 {name=l2036 lab=valid}
+C {devices/lab_pin.sym} 420 2500 0 1 {name=l2037 lab=vdd}
+T {drives the clkgen latch gate and the ready set} 460 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2500 0 0 {name=MNv3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2470 0 1 {name=l2038 lab=valid}
+C {devices/lab_pin.sym} 680 2500 0 0 {name=l2039 lab=validb}
+C {devices/lab_pin.sym} 720 2530 0 1 {name=l2040 lab=vss}
+C {devices/lab_pin.sym} 720 2500 0 1 {name=l2041 lab=vss}
+C {devices/capa.sym} 1000 2500 0 0 {name=Cwvalid m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 2470 0 0 {name=l2990 lab=valid}
+C {devices/lab_pin.sym} 1000 2530 0 0 {name=l2991 lab=vss}
+T {route to the clkgen} 1040 2480 0 0 0.2 0.2 {}
+T {VPP far below target: run is already right, so the timer is cut short} 400 2640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2750 0 0 {name=MPfar L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2720 0 1 {name=l2042 lab=vdd}
+C {devices/lab_pin.sym} 380 2750 0 0 {name=l2043 lab=tap}
+C {devices/lab_pin.sym} 420 2780 0 1 {name=l2044 lab=farm}
+C {devices/lab_pin.sym} 420 2750 0 1 {name=l2045 lab=vdd}
+T {weak, long: trips near 0.5 V on tap, off at target} 460 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2750 0 0 {name=MPfen L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2720 0 1 {name=l2046 lab=farm}
+C {devices/lab_pin.sym} 680 2750 0 0 {name=l2047 lab=enb}
+C {devices/lab_pin.sym} 720 2780 0 1 {name=l2048 lab=far}
+C {devices/lab_pin.sym} 720 2750 0 1 {name=l2049 lab=vdd}
+T {below the tap device, so en moves no node under the tap gate} 760 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2750 0 0 {name=MNfar L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2720 0 1 {name=l2050 lab=far}
+C {devices/lab_pin.sym} 980 2750 0 0 {name=l2051 lab=tap}
+C {devices/lab_pin.sym} 1020 2780 0 1 {name=l2052 lab=vss}
+C {devices/lab_pin.sym} 1020 2750 0 1 {name=l2053 lab=vss}
+T {minimum, small load on tap} 1060 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2750 0 0 {name=MNfen L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2720 0 1 {name=l2054 lab=far}
+C {devices/lab_pin.sym} 1280 2750 0 0 {name=l2055 lab=enb}
+C {devices/lab_pin.sym} 1320 2780 0 1 {name=l2056 lab=vss}
+C {devices/lab_pin.sym} 1320 2750 0 1 {name=l2057 lab=vss}
+T {far low with en low, so the precharge is not fought} 1360 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2750 0 0 {name=MNfast L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2720 0 1 {name=l2058 lab=tcap}
+C {devices/lab_pin.sym} 1580 2750 0 0 {name=l2059 lab=far}
+C {devices/lab_pin.sym} 1620 2780 0 1 {name=l2060 lab=vss}
+C {devices/lab_pin.sym} 1620 2750 0 1 {name=l2061 lab=vss}
+T {empties the timer in a few ns} 1660 2730 0 0 0.2 0.2 {}
