@@ -23,6 +23,6 @@ cready ready 0 5f
 
 .ic v(vpp)=0 v(xgen.xpump.vmid)=0
 * the default charge tolerance (10 fC) lets steps ring on nodes of a few fF, which reads as false stress
-.options chgtol=1e-16 method=gear
+.options chgtol=1e-16
 .tran 0.25n 10u 0 0.2n
 .end
