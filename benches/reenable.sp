@@ -27,7 +27,7 @@ xgen vdd 0 vref en vpp ready vpp_gen
 
 cload vpp 0 {cload}
 * 200 uA until en falls, so that bursts come every few hundred ns and one soon ends on phase 2
-bsink vpp 0 i=({iload}+{200u-iload}*u(0.5-v(stop)))*(1-exp(-max(v(vpp),0)/0.025))
+bsink vpp 0 i=({iload}+({200u-iload})*u(0.5-v(stop)))*(1-exp(-max(v(vpp),0)/0.025))
 cready ready 0 5f
 
 * pump preset below the trip with phase 1 high and the clkgen latch holding phase 1
@@ -49,6 +49,8 @@ meas tran t_valid_again when v(xgen.valid)=$&half rise=2
 meas tran held_v find v(xgen.xpump.d2a) at=t_off
 meas tran top_v find v(vpp) at=t_off
 meas tran vpp_peak_v max v(vpp)
+meas tran again_v find v(vpp) at=t_again
+meas tran peak_again_v max v(vpp) from=t_again to=2u
 
 * driver gate edges between en rising and valid, and from en falling until valid again
 let last = length(time) - 1
@@ -67,6 +69,7 @@ end
 let phase2_ok = held_v gt half
 let low_ns = (t_again - t_off) * 1e9
 let valid_ns = (t_valid_again - t_again) * 1e9
-print edges_rise edges_off phase2_ok top_v low_ns valid_ns vpp_peak_v
+let again_rise_mv = (peak_again_v - again_v) * 1e3
+print edges_rise edges_off phase2_ok top_v low_ns valid_ns again_rise_mv vpp_peak_v
 .endc
 .end

@@ -74,18 +74,18 @@ C {devices/lab_pin.sym} 1760 620 0 0 {name=l42 lab=x}
 C {devices/lab_pin.sym} 1800 650 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1800 620 0 1 {name=l44 lab=vss}
 T {half the pmos} 1840 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 840 0 0 {name=MPhold L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 840 0 0 {name=MPhold L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 810 0 1 {name=l2000 lab=vdd}
 C {devices/lab_pin.sym} 80 840 0 0 {name=l2001 lab=y}
 C {devices/lab_pin.sym} 120 870 0 1 {name=l2002 lab=hold}
 C {devices/lab_pin.sym} 120 840 0 1 {name=l2003 lab=vdd}
-T {weak keeper inverter, always driven} 160 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=MNhold L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeper inverter, minimum length: a long gate couples y past the rails on hold} 160 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=MNhold L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 810 0 1 {name=l2004 lab=hold}
 C {devices/lab_pin.sym} 500 840 0 0 {name=l2005 lab=y}
 C {devices/lab_pin.sym} 540 870 0 1 {name=l2006 lab=vss}
 C {devices/lab_pin.sym} 540 840 0 1 {name=l2007 lab=vss}
-T {weak keeper inverter} 580 820 0 0 0.2 0.2 {}
+T {keeper inverter} 580 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 840 0 0 {name=MNkeep L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 810 0 1 {name=l2008 lab=x}
 C {devices/lab_pin.sym} 920 840 0 0 {name=l2009 lab=gate_n}
@@ -522,3 +522,21 @@ C {devices/lab_pin.sym} 1380 4330 0 1 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 1380 4390 0 1 {name=l343 lab=vss}
 C {devices/lab_pin.sym} 1380 4360 0 1 {name=l344 lab=vss}
 T {holds k2p high against the stack it gates} 1420 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 840 0 0 {name=Chold model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 810 0 0 {name=l2018 lab=hold}
+C {devices/lab_pin.sym} 2200 870 0 0 {name=l2019 lab=vss}
+T {5 fF: the fast y edge would couple hold past the rails} 2240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 620 0 0 {name=Cgate model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 590 0 0 {name=l2020 lab=gate}
+C {devices/lab_pin.sym} 1360 650 0 0 {name=l2021 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 620 0 0 {name=Cgaten model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 590 0 0 {name=l2022 lab=gate_n}
+C {devices/lab_pin.sym} 2200 650 0 0 {name=l2023 lab=vss}
+T {10 fF each on gate and gate_n: x moving under the latch gates kicks them past the rails} 1400 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1060 0 0 {name=Ca1 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1030 0 0 {name=l2024 lab=a1}
+C {devices/lab_pin.sym} 1780 1090 0 0 {name=l2025 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1030 0 0 {name=l2026 lab=a2}
+C {devices/lab_pin.sym} 2200 1090 0 0 {name=l2027 lab=vss}
+T {5 fF each on a1 and a2, equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}

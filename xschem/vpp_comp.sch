@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vdd}
 T {enable buffer} 440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l7 lab=vss}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 1920 200 0 1 {name=l24 lab=vss}
 T {no current with en low} 1940 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=Mtail L=1 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l25 lab=tail}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l26 lab=ibias}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l26 lab=ibf}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l28 lab=vss}
 T {first stage tail, 6 uA} 2240 140 0 0 0.2 0.2 {}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1920 480 0 1 {name=l53 lab=hs}
 C {devices/lab_pin.sym} 1920 450 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 450 0 0 {name=Mt2 L=1 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.181 nrs=0.181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 420 0 1 {name=l55 lab=t2}
-C {devices/lab_pin.sym} 2180 450 0 0 {name=l56 lab=ibias}
+C {devices/lab_pin.sym} 2180 450 0 0 {name=l56 lab=ibf}
 C {devices/lab_pin.sym} 2220 480 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 2220 450 0 1 {name=l58 lab=vss}
 T {second stage tail, 4 uA} 2240 390 0 0 0.2 0.2 {}
@@ -128,13 +128,13 @@ C {devices/lab_pin.sym} 1620 670 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l80 lab=pa}
 C {devices/lab_pin.sym} 1620 730 0 1 {name=l81 lab=pb}
 C {devices/lab_pin.sym} 1620 700 0 1 {name=l82 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 700 0 0 {name=Mpaoff L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 700 0 0 {name=Mpaoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 670 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l84 lab=enp}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l85 lab=pa}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l86 lab=vdd}
 T {loads off with en low} 1940 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mpboff L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mpboff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 670 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 2180 700 0 0 {name=l88 lab=enp}
 C {devices/lab_pin.sym} 2220 730 0 1 {name=l89 lab=pb}
@@ -167,13 +167,13 @@ C {devices/lab_pin.sym} 1280 950 0 0 {name=l108 lab=enp}
 C {devices/lab_pin.sym} 1320 980 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1320 950 0 1 {name=l110 lab=vss}
 T {cuts lvt leakage at ff, 85 C with en low} 1340 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 950 0 0 {name=Md2off L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 950 0 0 {name=Md2off L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 920 0 1 {name=l111 lab=d2}
 C {devices/lab_pin.sym} 1580 950 0 0 {name=l112 lab=enb}
 C {devices/lab_pin.sym} 1620 980 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 1620 950 0 1 {name=l114 lab=vss}
 T {holds the mirror gate low with en low, so o2 cannot glitch low at en rising} 1640 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 950 0 0 {name=Mo2off L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 950 0 0 {name=Mo2off L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 920 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l116 lab=enp}
 C {devices/lab_pin.sym} 1920 980 0 1 {name=l117 lab=o2}
@@ -318,10 +318,10 @@ C {devices/lab_pin.sym} 680 2250 0 0 {name=l2013 lab=ibias}
 C {devices/lab_pin.sym} 720 2280 0 1 {name=l2014 lab=vss}
 C {devices/lab_pin.sym} 720 2250 0 1 {name=l2015 lab=vss}
 T {a quarter of ibias, off until the bias starts} 760 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=8.66 L=8.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 2220 0 0 {name=l2016 lab=tcap}
 C {devices/lab_pin.sym} 1000 2280 0 0 {name=l2017 lab=vss}
-T {150 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
+T {200 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2220 0 1 {name=l2018 lab=vdd}
 C {devices/lab_pin.sym} 1280 2250 0 0 {name=l2019 lab=tcap}
@@ -343,13 +343,13 @@ C {devices/lab_pin.sym} 2220 2220 0 1 {name=l2030 lab=validb}
 C {devices/lab_pin.sym} 2180 2250 0 0 {name=l2031 lab=tq}
 C {devices/lab_pin.sym} 2220 2280 0 1 {name=l2032 lab=vss}
 C {devices/lab_pin.sym} 2220 2250 0 1 {name=l2033 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2500 0 0 {name=MPv3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2500 0 0 {name=MPv3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2470 0 1 {name=l2034 lab=vdd}
 C {devices/lab_pin.sym} 380 2500 0 0 {name=l2035 lab=validb}
 C {devices/lab_pin.sym} 420 2530 0 1 {name=l2036 lab=valid}
 C {devices/lab_pin.sym} 420 2500 0 1 {name=l2037 lab=vdd}
-T {drives the clkgen latch gate and the ready set} 460 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 2500 0 0 {name=MNv3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half the first size: a slower edge keeps the clkgen latch gate within the rails} 460 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2500 0 0 {name=MNv3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 2470 0 1 {name=l2038 lab=valid}
 C {devices/lab_pin.sym} 680 2500 0 0 {name=l2039 lab=validb}
 C {devices/lab_pin.sym} 720 2530 0 1 {name=l2040 lab=vss}
@@ -389,3 +389,44 @@ C {devices/lab_pin.sym} 1580 2750 0 0 {name=l2059 lab=far}
 C {devices/lab_pin.sym} 1620 2780 0 1 {name=l2060 lab=vss}
 C {devices/lab_pin.sym} 1620 2750 0 1 {name=l2061 lab=vss}
 T {empties the timer in a few ns} 1660 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 310 0 0 {name=Rtf W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 280 0 1 {name=l2062 lab=ibias}
+C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
+C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
+T {1M with the tail gates: the tails start over about 30 ns, so channel charge drawn from ob cannot lift it past vdd} 2540 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1950 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1920 0 0 {name=l2065 lab=enb}
+C {devices/lab_pin.sym} 1600 1980 0 0 {name=l2066 lab=vss}
+T {40 fF: slows the enable edges on the power-down switches and holds enb as run falls} 1640 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1950 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1920 0 0 {name=l2067 lab=enp}
+C {devices/lab_pin.sym} 1900 1980 0 0 {name=l2068 lab=vss}
+T {20 fF, same for enp} 1940 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1700 0 0 {name=Crdy model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1670 0 0 {name=l2069 lab=ready}
+C {devices/lab_pin.sym} 2200 1730 0 0 {name=l2070 lab=vss}
+T {10 fF on ready: the output edge stays within the rails on a light load} 2240 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Crqbm model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1670 0 0 {name=l2071 lab=rqbm}
+C {devices/lab_pin.sym} 2500 1730 0 0 {name=l2072 lab=vss}
+T {5 fF: rqbm floats once the latch is set} 2540 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2500 0 0 {name=Cvalidb model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2470 0 0 {name=l2073 lab=validb}
+C {devices/lab_pin.sym} 1300 2530 0 0 {name=l2074 lab=vss}
+T {10 fF: tq is fast on the short path, and validb would undershoot} 1340 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1950 0 0 {name=Cqb model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1920 0 0 {name=l2075 lab=qb}
+C {devices/lab_pin.sym} 2500 1980 0 0 {name=l2076 lab=vss}
+T {5 fF: q rising would push qb below vss} 2540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=MDd2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2030 0 1 {name=l2077 lab=d2}
+C {devices/lab_pin.sym} 1580 2000 0 0 {name=l2078 lab=enp}
+C {devices/lab_pin.sym} 1620 1970 0 1 {name=l2079 lab=d2}
+C {devices/lab_pin.sym} 1620 2000 0 1 {name=l2080 lab=vss}
+T {dummy, shorted: cancels the enb edge of Md2off on d2} 1660 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2000 0 0 {name=MDo2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2030 0 1 {name=l2081 lab=o2}
+C {devices/lab_pin.sym} 1880 2000 0 0 {name=l2082 lab=enb}
+C {devices/lab_pin.sym} 1920 1970 0 1 {name=l2083 lab=o2}
+C {devices/lab_pin.sym} 1920 2000 0 1 {name=l2084 lab=vdd}
+T {dummy, shorted: cancels the enp edge of Mo2off on o2} 1960 2030 0 0 0.2 0.2 {}
