@@ -406,10 +406,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1700 0 0 {name=Crdy model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2200 1670 0 0 {name=l2069 lab=ready}
 C {devices/lab_pin.sym} 2200 1730 0 0 {name=l2070 lab=vss}
 T {10 fF on ready: the output edge stays within the rails on a light load} 2240 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Crqbm model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Crqbm model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 1670 0 0 {name=l2071 lab=rqbm}
 C {devices/lab_pin.sym} 2500 1730 0 0 {name=l2072 lab=vss}
-T {5 fF: rqbm floats once the latch is set} 2540 1680 0 0 0.2 0.2 {}
+T {10 fF: rqbm floats once the latch is set} 2540 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2500 0 0 {name=Cvalidb model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2470 0 0 {name=l2073 lab=validb}
 C {devices/lab_pin.sym} 1300 2530 0 0 {name=l2074 lab=vss}
