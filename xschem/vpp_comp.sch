@@ -394,14 +394,15 @@ C {devices/lab_pin.sym} 2500 280 0 1 {name=l2062 lab=ibias}
 C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
 C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
 T {1M with the tail gates: the tails start over about 30 ns, so channel charge drawn from ob cannot lift it past vdd} 2540 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1950 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1920 0 0 {name=l2065 lab=enb}
-C {devices/lab_pin.sym} 1600 1980 0 0 {name=l2066 lab=vss}
-T {40 fF: slows the enable edges on the power-down switches and holds enb as run falls} 1640 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1950 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1920 0 0 {name=l2067 lab=enp}
-C {devices/lab_pin.sym} 1900 1980 0 0 {name=l2068 lab=vss}
-T {20 fF, same for enp} 1940 1930 0 0 0.2 0.2 {}
+T {power-up: enable edges and their dummies} 400 2890 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 2970 0 0 {name=l2065 lab=enb}
+C {devices/lab_pin.sym} 400 3030 0 0 {name=l2066 lab=vss}
+T {40 fF: slows the enable edges on the power-down switches and holds enb as run falls} 440 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3000 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2970 0 0 {name=l2067 lab=enp}
+C {devices/lab_pin.sym} 700 3030 0 0 {name=l2068 lab=vss}
+T {20 fF, same for enp} 740 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1700 0 0 {name=Crdy model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1670 0 0 {name=l2069 lab=ready}
 C {devices/lab_pin.sym} 2200 1730 0 0 {name=l2070 lab=vss}
@@ -414,19 +415,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2500 0 0 {name=Cvalidb model=cap_mim_m3_1
 C {devices/lab_pin.sym} 1300 2470 0 0 {name=l2073 lab=validb}
 C {devices/lab_pin.sym} 1300 2530 0 0 {name=l2074 lab=vss}
 T {10 fF: tq is fast on the short path, and validb would undershoot} 1340 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1950 0 0 {name=Cqb model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 1920 0 0 {name=l2075 lab=qb}
-C {devices/lab_pin.sym} 2500 1980 0 0 {name=l2076 lab=vss}
-T {5 fF: q rising would push qb below vss} 2540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=MDd2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2030 0 1 {name=l2077 lab=d2}
-C {devices/lab_pin.sym} 1580 2000 0 0 {name=l2078 lab=enp}
-C {devices/lab_pin.sym} 1620 1970 0 1 {name=l2079 lab=d2}
-C {devices/lab_pin.sym} 1620 2000 0 1 {name=l2080 lab=vss}
-T {dummy, shorted: cancels the enb edge of Md2off on d2} 1660 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 2000 0 0 {name=MDo2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2030 0 1 {name=l2081 lab=o2}
-C {devices/lab_pin.sym} 1880 2000 0 0 {name=l2082 lab=enb}
-C {devices/lab_pin.sym} 1920 1970 0 1 {name=l2083 lab=o2}
-C {devices/lab_pin.sym} 1920 2000 0 1 {name=l2084 lab=vdd}
-T {dummy, shorted: cancels the enp edge of Mo2off on o2} 1960 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1700 0 0 {name=Cqb model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1670 0 0 {name=l2075 lab=qb}
+C {devices/lab_pin.sym} 2800 1730 0 0 {name=l2076 lab=vss}
+T {5 fF: q rising would push qb below vss} 2840 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=MDd2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3030 0 1 {name=l2077 lab=d2}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l2078 lab=enp}
+C {devices/lab_pin.sym} 1020 2970 0 1 {name=l2079 lab=d2}
+C {devices/lab_pin.sym} 1020 3000 0 1 {name=l2080 lab=vss}
+T {dummy, shorted: cancels the enb edge of Md2off on d2} 1060 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3000 0 0 {name=MDo2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3030 0 1 {name=l2081 lab=o2}
+C {devices/lab_pin.sym} 1280 3000 0 0 {name=l2082 lab=enb}
+C {devices/lab_pin.sym} 1320 2970 0 1 {name=l2083 lab=o2}
+C {devices/lab_pin.sym} 1320 3000 0 1 {name=l2084 lab=vdd}
+T {dummy, shorted: cancels the enp edge of Mo2off on o2} 1360 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MDpa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3030 0 1 {name=l2085 lab=pa}
+C {devices/lab_pin.sym} 1580 3000 0 0 {name=l2086 lab=enb}
+C {devices/lab_pin.sym} 1620 2970 0 1 {name=l2087 lab=pa}
+C {devices/lab_pin.sym} 1620 3000 0 1 {name=l2088 lab=vdd}
+T {dummies, shorted: cancel the enp edges of Mpaoff and Mpboff} 1660 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 3000 0 0 {name=MDpb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3030 0 1 {name=l2089 lab=pb}
+C {devices/lab_pin.sym} 1880 3000 0 0 {name=l2090 lab=enb}
+C {devices/lab_pin.sym} 1920 2970 0 1 {name=l2091 lab=pb}
+C {devices/lab_pin.sym} 1920 3000 0 1 {name=l2092 lab=vdd}
