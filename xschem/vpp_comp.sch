@@ -442,3 +442,7 @@ C {devices/lab_pin.sym} 1920 3030 0 1 {name=l2089 lab=pb}
 C {devices/lab_pin.sym} 1880 3000 0 0 {name=l2090 lab=enb}
 C {devices/lab_pin.sym} 1920 2970 0 1 {name=l2091 lab=pb}
 C {devices/lab_pin.sym} 1920 3000 0 1 {name=l2092 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=Cbelow model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1170 0 0 {name=l2093 lab=below}
+C {devices/lab_pin.sym} 2800 1230 0 0 {name=l2094 lab=vss}
+T {5 fF: above switches fast and below drives one small gate} 2840 1180 0 0 0.2 0.2 {}
