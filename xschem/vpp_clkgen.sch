@@ -533,10 +533,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 620 0 0 {name=Cgaten model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 2200 590 0 0 {name=l2022 lab=gate_n}
 C {devices/lab_pin.sym} 2200 650 0 0 {name=l2023 lab=vss}
 T {10 fF each on gate and gate_n: x moving under the latch gates kicks them past the rails} 1400 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1060 0 0 {name=Ca1 model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1060 0 0 {name=Ca1 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1030 0 0 {name=l2024 lab=a1}
 C {devices/lab_pin.sym} 1780 1090 0 0 {name=l2025 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1030 0 0 {name=l2026 lab=a2}
 C {devices/lab_pin.sym} 2200 1090 0 0 {name=l2027 lab=vss}
-T {10 fF each on a1 and a2, equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
+T {5 fF each on a1 and a2, equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
