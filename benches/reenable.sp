@@ -26,7 +26,8 @@ xenable en_b 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_2
 xgen vdd 0 vref en vpp ready vpp_gen
 
 cload vpp 0 {cload}
-* 200 uA until en falls, so that bursts come every few hundred ns and one soon ends on phase 2
+* 200 uA until en falls, so that bursts come every few hundred ns and one soon ends on phase 2.
+* A braced expression is pasted in as text, so it needs its own parentheses before the product.
 bsink vpp 0 i=({iload}+({200u-iload})*u(0.5-v(stop)))*(1-exp(-max(v(vpp),0)/0.025))
 cready ready 0 5f
 
