@@ -12,13 +12,14 @@ C {devices/ipin.sym} 0 200 0 0 {name=p5 lab=vref_f}
 C {devices/ipin.sym} 0 240 0 0 {name=p6 lab=ibias}
 C {devices/opin.sym} 200 280 0 0 {name=p7 lab=run}
 C {devices/opin.sym} 200 320 0 0 {name=p8 lab=ready}
+C {devices/opin.sym} 200 360 0 0 {name=p9 lab=valid}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vdd}
 T {enable buffer} 440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l7 lab=vss}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 1920 200 0 1 {name=l24 lab=vss}
 T {no current with en low} 1940 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=Mtail L=1 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l25 lab=tail}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l26 lab=ibias}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l26 lab=ibf}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l28 lab=vss}
 T {first stage tail, 6 uA} 2240 140 0 0 0.2 0.2 {}
@@ -90,7 +91,7 @@ C {devices/lab_pin.sym} 1920 480 0 1 {name=l53 lab=hs}
 C {devices/lab_pin.sym} 1920 450 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 450 0 0 {name=Mt2 L=1 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.181 nrs=0.181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 420 0 1 {name=l55 lab=t2}
-C {devices/lab_pin.sym} 2180 450 0 0 {name=l56 lab=ibias}
+C {devices/lab_pin.sym} 2180 450 0 0 {name=l56 lab=ibf}
 C {devices/lab_pin.sym} 2220 480 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 2220 450 0 1 {name=l58 lab=vss}
 T {second stage tail, 4 uA} 2240 390 0 0 0.2 0.2 {}
@@ -127,13 +128,13 @@ C {devices/lab_pin.sym} 1620 670 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l80 lab=pa}
 C {devices/lab_pin.sym} 1620 730 0 1 {name=l81 lab=pb}
 C {devices/lab_pin.sym} 1620 700 0 1 {name=l82 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 700 0 0 {name=Mpaoff L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 700 0 0 {name=Mpaoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 670 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l84 lab=enp}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l85 lab=pa}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l86 lab=vdd}
 T {loads off with en low} 1940 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mpboff L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mpboff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 670 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 2180 700 0 0 {name=l88 lab=enp}
 C {devices/lab_pin.sym} 2220 730 0 1 {name=l89 lab=pb}
@@ -166,13 +167,13 @@ C {devices/lab_pin.sym} 1280 950 0 0 {name=l108 lab=enp}
 C {devices/lab_pin.sym} 1320 980 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1320 950 0 1 {name=l110 lab=vss}
 T {cuts lvt leakage at ff, 85 C with en low} 1340 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 950 0 0 {name=Md2off L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 950 0 0 {name=Md2off L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 920 0 1 {name=l111 lab=d2}
 C {devices/lab_pin.sym} 1580 950 0 0 {name=l112 lab=enb}
 C {devices/lab_pin.sym} 1620 980 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 1620 950 0 1 {name=l114 lab=vss}
 T {holds the mirror gate low with en low, so o2 cannot glitch low at en rising} 1640 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 950 0 0 {name=Mo2off L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 950 0 0 {name=Mo2off L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 920 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l116 lab=enp}
 C {devices/lab_pin.sym} 1920 980 0 1 {name=l117 lab=o2}
@@ -254,7 +255,7 @@ C {devices/lab_pin.sym} 1320 1450 0 1 {name=l174 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1450 0 0 {name=MNrqba L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1420 0 1 {name=l175 lab=qb}
 C {devices/lab_pin.sym} 1580 1450 0 0 {name=l176 lab=above}
-C {devices/lab_pin.sym} 1620 1480 0 1 {name=l177 lab=vss}
+C {devices/lab_pin.sym} 1620 1480 0 1 {name=l177 lab=rset}
 C {devices/lab_pin.sym} 1620 1450 0 1 {name=l178 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1450 0 0 {name=MNrqbb L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1420 0 1 {name=l179 lab=qb}
@@ -291,3 +292,157 @@ C {devices/lab_pin.sym} 1320 1970 0 1 {name=l901 lab=vss}
 C {devices/lab_pin.sym} 1320 2000 0 1 {name=l902 lab=vss}
 C {devices/lab_pin.sym} 1320 2030 0 1 {name=l903 lab=vss}
 T {0.2 pF on hs: both steering switches are off as en rises, and the channel charge of Mhyst would lift hs by volts} 1400 1990 0 0 0.2 0.2 {}
+T {ready sets only once valid is high} 1040 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1700 0 0 {name=MNrqbv L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1670 0 1 {name=l2000 lab=rset}
+C {devices/lab_pin.sym} 1580 1700 0 0 {name=l2001 lab=valid}
+C {devices/lab_pin.sym} 1620 1730 0 1 {name=l2002 lab=vss}
+C {devices/lab_pin.sym} 1620 1700 0 1 {name=l2003 lab=vss}
+T {in series with MNrqba} 1660 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1700 0 0 {name=MPrqbv L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1670 0 1 {name=l2004 lab=vdd}
+C {devices/lab_pin.sym} 1880 1700 0 0 {name=l2005 lab=valid}
+C {devices/lab_pin.sym} 1920 1730 0 1 {name=l2006 lab=rqbm}
+C {devices/lab_pin.sym} 1920 1700 0 1 {name=l2007 lab=vdd}
+T {parallel to MPrqba} 1960 1680 0 0 0.2 0.2 {}
+T {valid: a fixed settle time after the bias starts, sized at ss, or at once with VPP far below target} 400 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2250 0 0 {name=MPtpre L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2220 0 1 {name=l2008 lab=vdd}
+C {devices/lab_pin.sym} 380 2250 0 0 {name=l2009 lab=enp}
+C {devices/lab_pin.sym} 420 2280 0 1 {name=l2010 lab=tcap}
+C {devices/lab_pin.sym} 420 2250 0 1 {name=l2011 lab=vdd}
+T {precharge while en is low} 460 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2250 0 0 {name=MNtim L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2220 0 1 {name=l2012 lab=tcap}
+C {devices/lab_pin.sym} 680 2250 0 0 {name=l2013 lab=ibias}
+C {devices/lab_pin.sym} 720 2280 0 1 {name=l2014 lab=vss}
+C {devices/lab_pin.sym} 720 2250 0 1 {name=l2015 lab=vss}
+T {a quarter of ibias, off until the bias starts} 760 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2220 0 0 {name=l2016 lab=tcap}
+C {devices/lab_pin.sym} 1000 2280 0 0 {name=l2017 lab=vss}
+T {200 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2220 0 1 {name=l2018 lab=vdd}
+C {devices/lab_pin.sym} 1280 2250 0 0 {name=l2019 lab=tcap}
+C {devices/lab_pin.sym} 1320 2280 0 1 {name=l2020 lab=tq}
+C {devices/lab_pin.sym} 1320 2250 0 1 {name=l2021 lab=vdd}
+T {slow ramp in} 1360 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2250 0 0 {name=MNv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2220 0 1 {name=l2022 lab=tq}
+C {devices/lab_pin.sym} 1580 2250 0 0 {name=l2023 lab=tcap}
+C {devices/lab_pin.sym} 1620 2280 0 1 {name=l2024 lab=vss}
+C {devices/lab_pin.sym} 1620 2250 0 1 {name=l2025 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2250 0 0 {name=MPv2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2220 0 1 {name=l2026 lab=vdd}
+C {devices/lab_pin.sym} 1880 2250 0 0 {name=l2027 lab=tq}
+C {devices/lab_pin.sym} 1920 2280 0 1 {name=l2028 lab=validb}
+C {devices/lab_pin.sym} 1920 2250 0 1 {name=l2029 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2250 0 0 {name=MNv2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2220 0 1 {name=l2030 lab=validb}
+C {devices/lab_pin.sym} 2180 2250 0 0 {name=l2031 lab=tq}
+C {devices/lab_pin.sym} 2220 2280 0 1 {name=l2032 lab=vss}
+C {devices/lab_pin.sym} 2220 2250 0 1 {name=l2033 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2500 0 0 {name=MPv3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2470 0 1 {name=l2034 lab=vdd}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l2035 lab=validb}
+C {devices/lab_pin.sym} 420 2530 0 1 {name=l2036 lab=valid}
+C {devices/lab_pin.sym} 420 2500 0 1 {name=l2037 lab=vdd}
+T {half the first size: a slower edge keeps the clkgen latch gate within the rails} 460 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2500 0 0 {name=MNv3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2470 0 1 {name=l2038 lab=valid}
+C {devices/lab_pin.sym} 680 2500 0 0 {name=l2039 lab=validb}
+C {devices/lab_pin.sym} 720 2530 0 1 {name=l2040 lab=vss}
+C {devices/lab_pin.sym} 720 2500 0 1 {name=l2041 lab=vss}
+C {devices/capa.sym} 1000 2500 0 0 {name=Cwvalid m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 2470 0 0 {name=l2990 lab=valid}
+C {devices/lab_pin.sym} 1000 2530 0 0 {name=l2991 lab=vss}
+T {route to the clkgen} 1040 2480 0 0 0.2 0.2 {}
+T {VPP far below target: run is already right, so the timer is cut short} 400 2640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2750 0 0 {name=MPfar L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2720 0 1 {name=l2042 lab=vdd}
+C {devices/lab_pin.sym} 380 2750 0 0 {name=l2043 lab=tap}
+C {devices/lab_pin.sym} 420 2780 0 1 {name=l2044 lab=farm}
+C {devices/lab_pin.sym} 420 2750 0 1 {name=l2045 lab=vdd}
+T {weak, long: trips near 0.5 V on tap, off at target} 460 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2750 0 0 {name=MPfen L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2720 0 1 {name=l2046 lab=farm}
+C {devices/lab_pin.sym} 680 2750 0 0 {name=l2047 lab=enb}
+C {devices/lab_pin.sym} 720 2780 0 1 {name=l2048 lab=far}
+C {devices/lab_pin.sym} 720 2750 0 1 {name=l2049 lab=vdd}
+T {below the tap device, so en moves no node under the tap gate} 760 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2750 0 0 {name=MNfar L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2720 0 1 {name=l2050 lab=far}
+C {devices/lab_pin.sym} 980 2750 0 0 {name=l2051 lab=tap}
+C {devices/lab_pin.sym} 1020 2780 0 1 {name=l2052 lab=vss}
+C {devices/lab_pin.sym} 1020 2750 0 1 {name=l2053 lab=vss}
+T {minimum, small load on tap} 1060 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2750 0 0 {name=MNfen L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2720 0 1 {name=l2054 lab=far}
+C {devices/lab_pin.sym} 1280 2750 0 0 {name=l2055 lab=enb}
+C {devices/lab_pin.sym} 1320 2780 0 1 {name=l2056 lab=vss}
+C {devices/lab_pin.sym} 1320 2750 0 1 {name=l2057 lab=vss}
+T {far low with en low, so the precharge is not fought} 1360 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2750 0 0 {name=MNfast L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2720 0 1 {name=l2058 lab=tcap}
+C {devices/lab_pin.sym} 1580 2750 0 0 {name=l2059 lab=far}
+C {devices/lab_pin.sym} 1620 2780 0 1 {name=l2060 lab=vss}
+C {devices/lab_pin.sym} 1620 2750 0 1 {name=l2061 lab=vss}
+T {empties the timer in a few ns} 1660 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 310 0 0 {name=Rtf W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 280 0 1 {name=l2062 lab=ibias}
+C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
+C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
+T {1M with the tail gates: the tails start over about 30 ns, so channel charge drawn from ob cannot lift it past vdd} 2540 290 0 0 0.2 0.2 {}
+T {power-up: enable edges and their dummies} 400 2890 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 2970 0 0 {name=l2065 lab=enb}
+C {devices/lab_pin.sym} 400 3030 0 0 {name=l2066 lab=vss}
+T {40 fF: slows the enable edges on the power-down switches and holds enb as run falls} 440 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3000 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2970 0 0 {name=l2067 lab=enp}
+C {devices/lab_pin.sym} 700 3030 0 0 {name=l2068 lab=vss}
+T {20 fF, same for enp} 740 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1700 0 0 {name=Crdy model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1670 0 0 {name=l2069 lab=ready}
+C {devices/lab_pin.sym} 2200 1730 0 0 {name=l2070 lab=vss}
+T {10 fF on ready: the output edge stays within the rails on a light load} 2240 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Crqbm model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1670 0 0 {name=l2071 lab=rqbm}
+C {devices/lab_pin.sym} 2500 1730 0 0 {name=l2072 lab=vss}
+T {10 fF: rqbm floats once the latch is set} 2540 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2500 0 0 {name=Cvalidb model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2470 0 0 {name=l2073 lab=validb}
+C {devices/lab_pin.sym} 1300 2530 0 0 {name=l2074 lab=vss}
+T {10 fF: tq is fast on the short path, and validb would undershoot} 1340 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1700 0 0 {name=Cqb model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1670 0 0 {name=l2075 lab=qb}
+C {devices/lab_pin.sym} 2800 1730 0 0 {name=l2076 lab=vss}
+T {5 fF: q rising would push qb below vss} 2840 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=MDd2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3030 0 1 {name=l2077 lab=d2}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l2078 lab=enp}
+C {devices/lab_pin.sym} 1020 2970 0 1 {name=l2079 lab=d2}
+C {devices/lab_pin.sym} 1020 3000 0 1 {name=l2080 lab=vss}
+T {dummy, shorted: cancels the enb edge of Md2off on d2} 1060 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3000 0 0 {name=MDo2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3030 0 1 {name=l2081 lab=o2}
+C {devices/lab_pin.sym} 1280 3000 0 0 {name=l2082 lab=enb}
+C {devices/lab_pin.sym} 1320 2970 0 1 {name=l2083 lab=o2}
+C {devices/lab_pin.sym} 1320 3000 0 1 {name=l2084 lab=vdd}
+T {dummy, shorted: cancels the enp edge of Mo2off on o2} 1360 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MDpa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3030 0 1 {name=l2085 lab=pa}
+C {devices/lab_pin.sym} 1580 3000 0 0 {name=l2086 lab=enb}
+C {devices/lab_pin.sym} 1620 2970 0 1 {name=l2087 lab=pa}
+C {devices/lab_pin.sym} 1620 3000 0 1 {name=l2088 lab=vdd}
+T {dummies, shorted: cancel the enp edges of Mpaoff and Mpboff} 1660 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 3000 0 0 {name=MDpb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3030 0 1 {name=l2089 lab=pb}
+C {devices/lab_pin.sym} 1880 3000 0 0 {name=l2090 lab=enb}
+C {devices/lab_pin.sym} 1920 2970 0 1 {name=l2091 lab=pb}
+C {devices/lab_pin.sym} 1920 3000 0 1 {name=l2092 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=Cbelow model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1170 0 0 {name=l2093 lab=below}
+C {devices/lab_pin.sym} 2800 1230 0 0 {name=l2094 lab=vss}
+T {5 fF: above switches fast and below drives one small gate} 2840 1180 0 0 0.2 0.2 {}
