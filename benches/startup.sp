@@ -29,6 +29,7 @@ cready ready 0 5f
 
 * a full pump clock: the phase-1 driver output has gone through both of its edges
 .meas tran t_enable when v(en)='vdd/2' rise=1
-.meas tran t_clock when v(xgen.xpump.d1a)='vdd/2' cross=2
+* counted from just before en rises, so that the operating point's settling is not taken for an edge
+.meas tran t_clock when v(xgen.xpump.d1a)='vdd/2' cross=2 td=99n
 .meas tran first_clock_ns param='(t_clock-t_enable)*1e9'
 .end
