@@ -540,3 +540,56 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 2200 1030 0 0 {name=l2026 lab=a2}
 C {devices/lab_pin.sym} 2200 1090 0 0 {name=l2027 lab=vss}
 T {5 fF each on a1 and a2, equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
+T {4.5 fF on each gate output of the dead-time logic: a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4660 0 0 {name=Cstb1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 4630 0 0 {name=l3000 lab=b1p}
+C {devices/lab_pin.sym} 100 4690 0 0 {name=l3001 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4660 0 0 {name=Cstb1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 4630 0 0 {name=l3002 lab=b1n}
+C {devices/lab_pin.sym} 400 4690 0 0 {name=l3003 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4660 0 0 {name=Cstc1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 4630 0 0 {name=l3004 lab=c1p}
+C {devices/lab_pin.sym} 700 4690 0 0 {name=l3005 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4660 0 0 {name=Cstc1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 4630 0 0 {name=l3006 lab=c1n}
+C {devices/lab_pin.sym} 1000 4690 0 0 {name=l3007 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 4660 0 0 {name=Cste1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 4630 0 0 {name=l3008 lab=e1p}
+C {devices/lab_pin.sym} 1300 4690 0 0 {name=l3009 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4660 0 0 {name=Cste1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 4630 0 0 {name=l3010 lab=e1n}
+C {devices/lab_pin.sym} 1600 4690 0 0 {name=l3011 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4660 0 0 {name=Cstk1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 4630 0 0 {name=l3012 lab=k1p}
+C {devices/lab_pin.sym} 1900 4690 0 0 {name=l3013 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4660 0 0 {name=Cstk1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 4630 0 0 {name=l3014 lab=k1n}
+C {devices/lab_pin.sym} 2200 4690 0 0 {name=l3015 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4880 0 0 {name=Cstb2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 4850 0 0 {name=l3016 lab=b2p}
+C {devices/lab_pin.sym} 100 4910 0 0 {name=l3017 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4880 0 0 {name=Cstb2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 4850 0 0 {name=l3018 lab=b2n}
+C {devices/lab_pin.sym} 400 4910 0 0 {name=l3019 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4880 0 0 {name=Cstc2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 4850 0 0 {name=l3020 lab=c2p}
+C {devices/lab_pin.sym} 700 4910 0 0 {name=l3021 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4880 0 0 {name=Cstc2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 4850 0 0 {name=l3022 lab=c2n}
+C {devices/lab_pin.sym} 1000 4910 0 0 {name=l3023 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 4880 0 0 {name=Cste2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 4850 0 0 {name=l3024 lab=e2p}
+C {devices/lab_pin.sym} 1300 4910 0 0 {name=l3025 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4880 0 0 {name=Cste2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 4850 0 0 {name=l3026 lab=e2n}
+C {devices/lab_pin.sym} 1600 4910 0 0 {name=l3027 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4880 0 0 {name=Cstk2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 4850 0 0 {name=l3028 lab=k2p}
+C {devices/lab_pin.sym} 1900 4910 0 0 {name=l3029 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4880 0 0 {name=Cstk2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 4850 0 0 {name=l3030 lab=k2n}
+C {devices/lab_pin.sym} 2200 4910 0 0 {name=l3031 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 840 0 0 {name=Cx model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 810 0 0 {name=l3032 lab=x}
+C {devices/lab_pin.sym} 2500 870 0 0 {name=l3033 lab=vss}
+T {10 fF on x: the latch's pass gates closing on a stop kicked x 57 mV past vdd at ff} 2540 820 0 0 0.2 0.2 {}
