@@ -124,3 +124,9 @@ Missing via cuts on the holding pairs
    The 4 um fingers of the holding pairs left via 1 areas only 0.24 um tall. Magic's extraction of its own
    database showed them connected, but the GDS had no cuts, and LVS on the GDS found 20 floating source and
    drain nets. The straps move inward on short fingers.
+
+Planted dead-time fault hidden by the gate capacitors
+   The first planted fault of the clock generator sensed each split gate at the output of the first predriver
+   inverter. Once the dead-time gate outputs carried their 4.5 fF, that early copy lagged enough to keep the dead
+   time at 0.43 to 0.80 ns, and the fault was no longer caught. The planted fault now leaves the interlock inputs
+   strapped to the rails, which closes the dead time to -0.01 ns at every corner.
