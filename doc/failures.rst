@@ -130,3 +130,47 @@ Planted dead-time fault hidden by the gate capacitors
    inverter. Once the dead-time gate outputs carried their 4.5 fF, that early copy lagged enough to keep the dead
    time at 0.43 to 0.80 ns, and the fault was no longer caught. The planted fault now leaves the interlock inputs
    strapped to the rails, which closes the dead time to -0.01 ns at every corner.
+
+Dead-time gates kicked past the rails
+   With Gear integration the stress run at ff still showed the outputs of the clock generator's dead-time gates
+   20 to 50 mV past the rails (c1n at 2.029 V, k1n at -46 mV), where a stage's own input edge and the Miller
+   charge of its load reach the output before it switches, and the latch node x at 2.037 V as the latch closed
+   on a stop. 4.5 fF on each gate output and 10 fF on x bring the clock generator to 2.015 V at ff. What remains
+   is a few mV on a NOR input and on the inner node of the NOR stack.
+
+VCO stack nodes floating in power-down
+   With vctl at 0 the starved stages hold no state, and as vctl and vp rose at start-up n2 was lifted to 2.24 V.
+   Holders on the NMOS side alone left p2 at -0.37 V and fought the reset device with en low. The ring is now
+   parked in its stop pattern by an idle detector until vctl passes its trip (0.44 V at ff, 0.59 V at ss), below
+   the lowest vctl in regulation (0.68 V at ff). The detector's own gate was first taken from vctl, which
+   coupled vctl's rise into it (2.23 V), so its pull-up has a fixed gate.
+
+VCO stage-1 order
+   In the first order of stage 1, m1 dipped to -0.23 V when run fell. With the starving device moved to the top
+   its channel re-formed on a restart and lifted m1 to 2.26 V, and then s1 to 2.01 V. A smaller reset device
+   and a 2 x 2 um capacitor from s1 to m1 take back that charge.
+
+Bias OTA tail and output lifted at enable
+   The OTA tail floated at 1.7 V with en low and rose to 2.15 V as the tail devices turned on. With the divider
+   switch moved to the top the tail rests at vss, but od then floated at vdd and the kick lifted it (2.06 V). A
+   hold on od through the kick, and a half-size dummy that takes back the hold's release charge, bring the bias
+   below 1.99 V at every corner and crossing.
+
+vcoctl loads lifted by the rising bias
+   The PMOS diode loads plo and pb carried no current while ibias rose, and were lifted to 2.03 V. A bias
+   detector holds them until ibias is up and then releases them slowly. An L = 20 um device in the replica made
+   the operating point fail at ss, 1.98 V and -20 C, and L = 8 um is used.
+
+valid too early
+   The first valid timer (50 fF) fired 44 to 76 ns after en, before the comparator had decided, and a VPP preset
+   of 3.33 V got one packet (3.40 V at ff). The comparator's tails now start over about 30 ns to keep its output
+   below the rail, and the timer is 200 fF (valid at 155 to 203 ns) with a short path that empties it when VPP is
+   far below target, so the startup row is unchanged (82 ns at ss).
+
+Latch hold keeper at L = 0.5 um
+   The long-channel keeper inverter of the clock generator's latch let the y edge couple hold to -0.29 V and
+   2.22 V at ff. It is minimum length with 5 fF on hold.
+
+Re-enable bench load
+   The re-enable bench's load expression {200u-iload} was pasted in as text, so the product bound only to the
+   second term, the load stayed near 200 uA with en low, and VPP fell 200 mV. It is bracketed now.
