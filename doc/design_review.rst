@@ -107,7 +107,7 @@ bench. No limit of the specification was eased.
        its extracted key, still matched against the schematic. Whole-generator decks set their step limit to
        their slowest signal (regulation at 10 uA 229 s to 54 s, idle 377 s to 114 s, same figures within 0.1
        %).
-     - CI wall time in the closing note of the landing
+     - CI run of revision c21761d: 1057 s wall and 113.5 CPU minutes on 8 cores
    * - 14
      - The well parasitics were sized from estimates, several times the well capacitance that Magic extracts.
      - moderate

@@ -10,13 +10,15 @@ its trip point of 3.257 V.
 The technique is variable pumping frequency, after An Energy Efficient VPP Generator using a Variable Pumping
 Clock Frequency for Mobile DRAM (Kim, Lee, Park and Kim, Journal of the Institute of Electronics Engineers of
 Korea, SD, 2010; sections II and III). The original was three stages on 1.2 V. Two
-stages suit 1.8 V, and the switches are 5 V devices in isolated wells.
+stages suit 1.8 V, and the switches are 5 V devices in isolated wells. After en rises the comparator's own
+valid signal, a fixed settle time from the bias start, holds the clock generator and the ready set until the
+comparator has decided, so no pump edge comes before the first decision.
 
 ```
         vref (1.2 V) ------------------------------------------------+
           |                                                          |
    vpp_bias: I_ref = (2/3) vdd / R     vpp_comp <-- tap (7/19 vpp)  vpp_vcoctl <-- tap_hi (8/19 vpp)
-   vref_f, one-shot kick on en          | run, ready                  | vctl
+   vref_f, one-shot kick on en          | run, ready, valid           | vctl
                                         v                             v
                     +----------- vpp_vco ------> vpp_clkgen -------> vpp_pump -----+---> vpp
                     |  run stops the ring  clk   holds the phase   phi1p/n phi2p/n |
@@ -29,42 +31,74 @@ stages suit 1.8 V, and the switches are 5 V devices in isolated wells.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 V | core supply and ground |
 | vref | input | 1.2 V | reference, gate loads only |
-| en | input | 1.8 V logic | high runs the generator, low stops every block with no bias current |
+| en | input | 1.8 V logic | high runs the generator; low stops every block with no bias current and parks the drivers in the phase they held |
 | vpp | output | 3.3 V | regulated rail |
-| ready | output | 1.8 V logic | set at the first detector trip after en rises, cleared by en low |
+| ready | output | 1.8 V logic | set at the first detector trip after valid (155 to 203 ns after en rises), cleared by en low |
+
+## Drawn pump
+
+The pump core and its four final drivers are drawn by `layout/vpp_pump.tcl`, a Magic script run in batch by
+`make layout`. It places the kit's devices with `magic::gencell` and draws the wiring and wells between them, in
+two halves mirrored about the vertical centre line. From the bottom: the final drivers with their holding pairs
+and the vdd and vss rails, the four 50 pF MIM flying capacitors, and the two switch stages. Each stage has a deep
+n-well that holds only the isolated p-wells of its NMOS switches and selectors, inside an n-tap ring, and each
+PMOS switch sits with its two well selectors in an n-well of its own outside every deep n-well. A substrate
+guard ring surrounds each stage. The parasitic bipolars and well diodes, which Magic does not extract, are the
+schematic-only cell vpp_pump_wells, sized from the drawn wells.
+
+![Layout of the pump core and its final drivers](doc/vpp_pump_layout.png)
+
+`make layout` writes the GDS, Magic's flat extraction (capacitance only) and a copy with parallel fingers
+merged, which every bench of the generator simulates. signoff matches that netlist against the schematic.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire and bottom-plate loads). No block
-is drawn yet and the model is not built yet. The whole sign-off run writes its own table to
-`build/signoff/vpp/spec/table.md`.
+The figures below come from the CI run of revision c21761d (`.ci/run` on a clean clone, 2026-12-23). Every bench
+that holds the pump simulates the drawn pump as extracted (capacitance only, parallel fingers merged); the other
+blocks are their schematics. The last column gives the first landing's figures, all on the schematic with
+estimated loads. The whole sign-off run writes its own table to `build/signoff/vpp/spec/table.md`.
+
+| Row | Limit | tt | ss | ff | first landing, tt / ss / ff |
+|---|---|---|---|---|---|
+| function (VPP after the ramp) | 3.168 to 3.432 V | 3.269 | 3.263 | 3.278 | 3.269 / 3.262 / 3.278 |
+| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.25 | 2.79 | 0.77 | 1.21 / 2.68 / 0.74 |
+| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.219 | 3.231 | 3.222 | 3.223 / 3.216 / 3.224 |
+| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.325 | 3.307 | 3.330 | 3.310 / 3.310 / 3.332 |
+| ripple at 500 uA | at most 120 mV | 61.8 | 27.2 | 60.9 | 42.5 / 28.9 / 57.3 |
+| efficiency at 200 uA | at least 35 % | 51.3 | 55.9 | 44.6 | 52.8 / 58.4 / 45.9 |
+| vco_fast, VPP at 0 V | at least 40 MHz | 58.3 | 47.3 | 65.9 | 62.9 / 51.9 / 70.4 |
+| vco_target, VPP at 3.3 V | 15 to 28 MHz | 20.3 | 16.8 | 21.2 | 22.1 / 18.6 / 22.8 |
+| idle supply current, no load | at most 80 uA (tt) | 68.1 | | | 60.7 |
+| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 1.85 | 1.68 | 2.015 (missed) | 2.07 / 1.97 / 2.33 |
+| bias_stability, phase margin | at least 45 deg | 74.7 | 77.0 | 72.7 | 75.8 / 77.9 / 73.8 |
+| startup, en to the first full pump clock | at most 100 ns | 57.4 | 81.3 | 50.8 | 56.0 / 82.5 / 37.8 |
+| model_ramp | at most 15 % | no model yet | | | no model yet |
+| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.503 | | | 0.472 |
+| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.962 | | | 0.946 |
+
+The project's own rows hold too, in the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| function (VPP after the ramp) | 3.168 to 3.432 V | 3.269 | 3.262 | 3.278 |
-| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.21 | 2.68 | 0.74 |
-| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.223 | 3.216 | 3.224 |
-| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.310 | 3.310 | 3.332 |
-| ripple at 500 uA | at most 120 mV | 42.5 | 28.9 | 57.3 |
-| efficiency at 200 uA | at least 35 % | 52.8 | 58.4 | 45.9 |
-| vco_fast, VPP at 0 V | at least 40 MHz | 62.9 | 51.9 | 70.4 |
-| vco_target, VPP at 3.3 V | 15 to 28 MHz | 22.1 | 18.6 | 22.8 |
-| idle supply current, no load | at most 80 uA (tt) | 60.7 | | |
-| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 2.07 (missed) | 1.97 | 2.33 (missed) |
-| bias_stability, phase margin | at least 45 deg | 75.8 | 77.9 | 73.8 |
-| startup, en to the first full pump clock | at most 100 ns | 56.0 | 82.5 | 37.8 |
-| model_ramp | at most 15 % | no model yet | | |
-| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.472 | | |
-| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.946 | | |
+| pump current at 3.3 V on an 18 MHz clock | at least 500 uA | 1508 | 879 | 2134 |
+| largest voltage on a 5 V device | at most 5.5 V | 3.14 | 3.61 | 3.22 |
+| mean substrate current, ramp at 10 uA | at most 5 uA | 0.17 | 0.16 | 0.59 |
+| mean substrate current, parked with 500 uA | at most 1 uA | 0.011 | 0.015 | 0.007 |
+| mean substrate current, clocked into a shorted VPP | at most 10 uA | 0.18 | 0.012 | 1.66 |
+| divider trip point | 3.25 to 3.265 V | 3.2572 | 3.2572 | 3.2572 |
+| smallest dead time of a final driver | at least 0.3 ns | 0.79 | 1.13 | 0.65 |
+| driver edges from en rising to valid | none | 0 | 0 | 0 |
+| VPP peak after en rises, preset at 3.26 and 3.33 V | at most 3.432 V | 3.330 | 3.330 | 3.337 |
+| driver edges from en falling to valid after en rises again | none | 0 | 0 | 0 |
+| VPP peak over a stop on phase 2, 1 us with en low, en high again | at most 3.432 V | 3.335 | 3.302 | 3.376 |
 
-The project's own rows hold too: the pump alone gives 872, 1465 and 2042 uA at 3.3 V on an 18 MHz clock
-(ss, tt, ff), the largest voltage on a 5 V switch is 3.80 V, the mean substrate current is at most 0.36 uA on a
-ramp and 1.6 uA with VPP shorted, and the dead time of the final drivers is at least 0.52 ns.
-
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors high, capacitors low) and ff (1.98 V, 85 C,
-resistors low, capacitors high). The figures came from `signoff sim signoff/vpp.toml BENCH --corner C`, one
-bench and corner at a time (regulation with `--samples 8`), on the sources of the revision that added this
-table. What is still open, with its reason, is listed in `signoff/pending`.
+ready_latch, ready_low, phase_held and other_phase hold at every corner. In `signoff/vpp_pump.toml` the drawn
+pump passes DRC in the kit's KLayout deck and in Magic's rules, LVS matches, and the extracted capacitance of the
+mirrored nodes agrees within 0.018 % (d1a and d1b 2766.2 fF, d2a and d2b 2767.4 fF, s1a 2499.0 and s1b
+2498.6 fF, s2a 2521.2 and s2b 2520.8 fF). Its area is 284,800 um2. Corners are tt (1.8 V, 27 C), ss (1.62 V,
+-20 C, resistors high, capacitors low) and ff (1.98 V, 85 C, resistors low, capacitors high). The six crossings
+of the specification's ranges are in `doc/crossings.rst`. What is still open, with its reason, is listed in
+`signoff/pending`.
 
 ## Use
 
@@ -75,8 +109,9 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` netlists the xschem schematics, runs `signoff run signoff/vpp.toml` whole and then the
-measurement tests under pytest. `signoff` is a tool this project needs: it is installed on the
+`make check` netlists the xschem schematics, draws and extracts the pump (`make layout`), runs
+`signoff run signoff/vpp.toml` and `signoff run signoff/vpp_pump.toml` whole and then the measurement tests
+under pytest. `signoff` is a tool this project needs: it is installed on the
 development machines and is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` runs the
 same command in a clean home and prints the pending list first.
@@ -87,14 +122,19 @@ While working, one bench at one corner:
 make sim BENCH=ramp CORNER=ss
 ```
 
+The crossings of the specification's ranges run outside CI with `make crossings` (about 60 CPU minutes); their
+figures are in `doc/crossings.rst`.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells, one xschem schematic each |
+| `xschem/` | leaf cells, one xschem schematic each; vpp_pump_wells holds the kit's parasitic well devices of the drawn pump, which Magic does not extract |
+| `layout/` | the Magic Tcl script that draws the pump core and its final drivers, the finger merge of its extraction, and the render of the layout picture |
 | `spice/vpp_gen.spice` | top level, leaf instances only |
 | `benches/` | ngspice testbenches, one per figure group |
 | `vppmeas/` | measurement code: ramp, limit cycles, efficiency, idle current, device stress |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the generator and of the drawn pump, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings run, outside CI |
 | `tests/` | tests of the measurement code on synthetic waveforms (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review, failure log |
+| `doc/` | design review, failure log, crossings, layout picture |
