@@ -174,3 +174,13 @@ Latch hold keeper at L = 0.5 um
 Re-enable bench load
    The re-enable bench's load expression {200u-iload} was pasted in as text, so the product bound only to the
    second term, the load stayed near 200 uA with en low, and VPP fell 200 mV. It is bracketed now.
+
+Last millivolts of stress at ff
+   After the gate capacitors the CI run at ff still reads 2.015 V: the NOR input k1n of the clock generator is
+   pulled to -35 mV through the NOR's gate-drain capacitance when its output falls, a driver output is lifted
+   20 mV past vdd by the turn-off charge of its large PMOS while its NMOS gate sits 9 mV below vss, and the
+   comparator's preamp output reaches 2.006 V at power-up. Four further trials were each measured at ff and not
+   kept. A 2.5 times wider holder on k1n and k2n, 12 um holding PMOS and 10 fF on the preamp output gave 2.014 V
+   (the latch node x at 2.014 V and the driver outputs at 2.005 V). The same with a 3 um holding NMOS let a driver
+   output reach 2.08 V at start-up. 18 fF on k1n and k2n gave 2.013 V (the NOR's inner node), and the 12 um holding
+   PMOS alone gave 2.015 V. The row stays open at ff.
