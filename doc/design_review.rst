@@ -95,7 +95,7 @@ bench. No limit of the specification was eased.
      - At en rising run reads high at once and never changes with VPP at 0 V, so there was no event to wait for
        before the first pump edge.
      - serious
-     - The comparator gives a valid signal, a timer that runs from the bias start (171, 203 and 155 ns after en
+     - The comparator gives a valid signal, a timer that runs from the bias start (172, 201 and 157 ns after en
        at tt, ss and ff), with a short path when VPP is far below target. valid gates the clock generator's
        latch and the ready set.
      - rows enable_edges, enable_peak, ready_low and startup at every corner

@@ -164,7 +164,7 @@ vcoctl loads lifted by the rising bias
 valid too early
    The first valid timer (50 fF) fired 44 to 76 ns after en, before the comparator had decided, and a VPP preset
    of 3.33 V got one packet (3.40 V at ff). The comparator's tails now start over about 30 ns to keep its output
-   below the rail, and the timer is 200 fF (valid at 155 to 203 ns) with a short path that empties it when VPP is
+   below the rail, and the timer is 200 fF (valid at 157 to 201 ns in the CI run) with a short path that empties it when VPP is
    far below target, so the startup row is unchanged (82 ns at ss).
 
 Latch hold keeper at L = 0.5 um

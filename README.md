@@ -33,7 +33,7 @@ comparator has decided, so no pump edge comes before the first decision.
 | vref | input | 1.2 V | reference, gate loads only |
 | en | input | 1.8 V logic | high runs the generator; low stops every block with no bias current and parks the drivers in the phase they held |
 | vpp | output | 3.3 V | regulated rail |
-| ready | output | 1.8 V logic | set at the first detector trip after valid (155 to 203 ns after en rises), cleared by en low |
+| ready | output | 1.8 V logic | set at the first detector trip after valid (157 to 201 ns after en rises in the CI run of c21761d), cleared by en low |
 
 ## Drawn pump
 
