@@ -327,22 +327,16 @@ foreach stage {1 2} {
     }
 
     # gates down to the clock tracks
-    set g [dict get $mn gate]
-    set ty $phase_track(${left_phase}n)
-    set tyb $phase_track(${right_phase}n)
-    rect metal3 [expr {[lindex $g 0] - 0.4}] $ty [expr {[lindex $g 0] + 0.4}] [lindex $g 1]
-    rect metal3 [expr {-[lindex $g 0] - 0.4}] $tyb [expr {-[lindex $g 0] + 0.4}] [lindex $g 1]
-    stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
-    stack [lindex $g 0] $ty 2 3 0 0.8
-    stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
-    set g [dict get $mp gate]
-    set ty $phase_track(${left_phase}p)
-    set tyb $phase_track(${right_phase}p)
-    rect metal3 [expr {[lindex $g 0] - 0.4}] $ty [expr {[lindex $g 0] + 0.4}] [lindex $g 1]
-    rect metal3 [expr {-[lindex $g 0] - 0.4}] $tyb [expr {-[lindex $g 0] + 0.4}] [lindex $g 1]
-    stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
-    stack [lindex $g 0] $ty 2 3 0 0.8
-    stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
+    foreach half [list $mn $mp] polarity {n p} {
+        set g [dict get $half gate]
+        set ty $phase_track(${left_phase}${polarity})
+        set tyb $phase_track(${right_phase}${polarity})
+        rect metal3 [expr {[lindex $g 0] - 0.4}] $ty [expr {[lindex $g 0] + 0.4}] [lindex $g 1]
+        rect metal3 [expr {-[lindex $g 0] - 0.4}] $tyb [expr {-[lindex $g 0] + 0.4}] [lindex $g 1]
+        stack [lindex $g 0] [lindex $g 1] 2 3 1 0.8
+        stack [lindex $g 0] $ty 2 3 0 0.8
+        stack [expr {-[lindex $g 0]}] $tyb 2 3 0 0.8
+    }
 
     # holding pair right of the driver, the pmos gated by the nmos phase and the nmos by the
     # pmos phase; each drain has its own riser into the bottom-plate bar
