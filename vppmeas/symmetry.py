@@ -7,19 +7,12 @@ summed, and the largest difference between the two halves in percent of their me
 """
 
 import os
-import re
 import sys
 from collections import defaultdict
 
+from .stress import spice_number
+
 PAIRS = [("d1a", "d1b"), ("d2a", "d2b"), ("s1a", "s1b"), ("s2a", "s2b")]
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)F?", text)
-    if not match:
-        raise ValueError(f"not a capacitance: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def pump_capacitors(lines):
@@ -36,7 +29,7 @@ def pump_capacitors(lines):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword.startswith("c") and len(words) >= 4:
-            found.append((words[1], words[2], value(words[3])))
+            found.append((words[1], words[2], spice_number(words[3])))
     return found
 
 
