@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from vppmodel import Detector, ModelError, Overhead, Pump, Vco
+from vppmodel import Detector, Generator, ModelError, Overhead, Pump, Vco
 
 # block laws
 
@@ -163,3 +163,122 @@ def test_detector_fit_rejects_bad_copies():
 def test_overhead_fit_needs_two_frequencies():
     with pytest.raises(ModelError, match="2 or more"):
         Overhead.fit([20e6, 20e6], [60e-6, 61e-6], 1e-12, 15e-6, 0.5e-6)
+
+
+C_LOAD = 1e-9
+
+
+def ideal_pump(c_eff=5e-12, v_oc=3.6):
+    return Pump(c_fly_f=50e-12, v_drive_v=math.inf, c_eff_f=c_eff, v_oc_v=v_oc, tau_s=0.0, dead_s=0.0,
+                supply_ratio=2.0, q_loss_c=0.0)
+
+
+def cut_off_pump(c_fly=10e-12, v_drive=0.5, supply_ratio=3.0):
+    return Pump(c_fly_f=c_fly, v_drive_v=v_drive, c_eff_f=1e-9, v_oc_v=6.0, tau_s=0.0, dead_s=0.0,
+                supply_ratio=supply_ratio, q_loss_c=0.0)
+
+
+def generator(pump, f=50e6, trip=10.0, hysteresis=0.01, delay=0.0, start=0.0, static=0.0, divider=0.0):
+    return Generator(pump, Vco([0.0, 5.0], [f, f]), Detector(trip, hysteresis, delay, 0.005, start),
+                     Overhead(static, 0.0, divider), vdd_v=1.8, c_load_f=C_LOAD)
+
+
+def realistic():
+    pump = Pump(c_fly_f=50e-12, v_drive_v=0.7, c_eff_f=25e-12, v_oc_v=5.3, tau_s=1e-9, dead_s=1e-9,
+                supply_ratio=3.0, q_loss_c=15e-12)
+    vco = Vco([0.0, 2.5, 3.2, 5.0], [50e6, 50e6, 20e6, 20e6])
+    detector = Detector(trip_v=3.257, hysteresis_v=0.014, delay_s=15e-9, sigma_v=0.005, start_s=50e-9)
+    return Generator(pump, vco, detector, Overhead(40e-6, 3e-12, 1.7e-6 / 3.3), vdd_v=1.8)
+
+
+# ramp
+
+def test_ideal_doubler_ramps_as_the_textbook_exponential():
+    f, c_eff = 50e6, 5e-12
+    # each half period moves c_eff / C_L of the gap to V_oc, so VPP = V_oc (1 - exp(-2 f c_eff t / C_L))
+    expected = C_LOAD / (2 * f * c_eff) * math.log(50)
+    duration, final = generator(ideal_pump(c_eff), f).ramp(0.0, t_stop_s=20.1e-6)
+    assert duration == pytest.approx(expected, rel=0.01)
+    assert final == pytest.approx(3.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("halved", ["c_eff", "f"])
+def test_halving_c_eff_or_f_doubles_the_ramp(halved):
+    base = generator(ideal_pump(5e-12), 50e6).ramp(0.0, t_stop_s=20.1e-6)[0]
+    slow = generator(ideal_pump(2.5e-12 if halved == "c_eff" else 5e-12), 25e6 if halved == "f" else 50e6)
+    assert slow.ramp(0.0, t_stop_s=40.1e-6)[0] == pytest.approx(2 * base, rel=0.01)
+
+
+@pytest.mark.parametrize("halved", ["c_fly", "f"])
+def test_halving_c_fly_or_f_doubles_the_ramp_in_cut_off(halved):
+    # a current source of 2 f c_fly v_drive crosses 98 % of the final value at 0.98 final C_L / I
+    base = generator(cut_off_pump(), 50e6, trip=3.3, delay=5e-9)
+    duration, final = base.ramp(0.0, t_stop_s=15e-6)
+    assert duration == pytest.approx(0.98 * final * C_LOAD / (2 * 50e6 * 10e-12 * 0.5), rel=0.01)
+
+    slow = generator(cut_off_pump(5e-12 if halved == "c_fly" else 10e-12), 25e6 if halved == "f" else 50e6,
+                     trip=3.3, delay=5e-9)
+    assert slow.ramp(0.0, t_stop_s=30e-6)[0] == pytest.approx(2 * duration, rel=0.01)
+
+
+def test_nothing_pumps_before_the_first_clock():
+    wave = generator(cut_off_pump(), 50e6, start=50e-9).run(0.0, 0.325e-6, en_s=100e-9)
+    moved = wave["time"][np.flatnonzero(wave["vpp"] > 0)[0]]
+    assert moved == pytest.approx(150e-9, abs=1e-15)
+    assert wave["vpp"][-1] == pytest.approx(5e-3 * 18, rel=1e-9)
+
+
+def test_realistic_ramp_reaches_the_trip_point():
+    duration, final = realistic().ramp()
+    assert 0.5e-6 < duration < 4e-6
+    assert final == pytest.approx(3.257, abs=0.03)
+
+
+# regulation
+
+@pytest.mark.parametrize("delay, extra", [(0.0, 0), (35e-9, 3)])
+def test_run_falls_one_delay_after_the_trip(delay, extra):
+    # no load, so every packet stays: edges come every 10 ns until run falls
+    wave = generator(cut_off_pump(10e-12, 1.0), 50e6, trip=3.3, delay=delay).run(0.0, 1e-6, vpp0_v=3.295)
+    assert wave["vpp"][-1] == pytest.approx(3.305 + extra * 0.01, abs=1e-9)
+    fall = wave["time"][np.flatnonzero(wave["run"][:-1] > wave["run"][1:])[0]]
+    assert fall == pytest.approx(100e-9 + delay, abs=1e-15)
+
+
+def test_zero_delay_zero_hysteresis_and_a_tiny_packet_give_no_ripple():
+    gen = generator(cut_off_pump(1e-12, 0.5), 50e6, trip=3.3, hysteresis=0.0, delay=0.0)
+    figures = gen.regulation(10e-6)
+    assert figures["cycles"] >= 8
+    assert figures["ripple_mv"] < 1.0
+    assert figures["ripple_mv"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_a_long_delay_lets_more_packets_through():
+    gen = generator(cut_off_pump(1e-12, 0.5), 50e6, trip=3.3, hysteresis=0.0, delay=95e-9)
+    assert gen.regulation(10e-6)["ripple_mv"] > 4.0
+
+
+def test_efficiency_of_a_pump_without_loss():
+    # lossless, so the supply gives supply_ratio times the load current at vdd, plus the static current
+    gen = generator(cut_off_pump(10e-12, 0.5, supply_ratio=3.0), 50e6, trip=3.3, delay=5e-9, static=20e-6)
+    figures = gen.regulation(200e-6)
+    expected = figures["vpp_mean_v"] * 200e-6 / (1.8 * (3 * 200e-6 + 20e-6))
+    assert figures["efficiency_pct"] == pytest.approx(100 * expected, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(3 * 200 + 20, rel=1e-3)
+
+
+def test_a_load_beyond_the_pump_gives_settled_figures():
+    # 2 f c_eff (V_oc - VPP) = 2 mA holds VPP at 3 V before each edge, and each edge lifts it by I h / C_L
+    figures = generator(ideal_pump(25e-12, v_oc=5.0), 20e6, trip=3.3).regulation(2e-3)
+    assert figures["cycles"] == 0
+    assert figures["vpp_min_v"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * figures["vpp_mean_v"] / 3.6, rel=1e-3)
+
+
+def test_spread_widens_the_ripple_by_three_sigma():
+    gen = realistic()
+    figures = gen.regulation(500e-6)
+    spread = gen.spread(500e-6)
+    assert spread["vpp_low_v"] == pytest.approx(figures["vpp_min_v"] - 0.015, abs=1e-9)
+    assert spread["vpp_high_v"] == pytest.approx(figures["vpp_max_v"] + 0.015, abs=1e-9)

@@ -2,9 +2,9 @@
 
 from .checks import ModelError
 from .detector import Detector
+from .generator import Generator
 from .overhead import Overhead
 from .pump import Pump
 from .vco import Vco
 
-
-__all__ = ["ModelError", "Pump", "Vco", "Detector", "Overhead"]
+__all__ = ["ModelError", "Pump", "Vco", "Detector", "Overhead", "Generator"]
