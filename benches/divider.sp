@@ -19,8 +19,8 @@ xrun run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
 xvctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cready ready 0 5f
 
-* same divider on a 1 V/us ramp, to read the lag of tap behind vpp
-vramp vpr 0 pwl(0 0 3u 3 4u 3)
+* same divider on a 1 V/us ramp through the trip, to read the delay of tap behind vpp
+vramp vpr 0 pwl(0 0 3.5u 3.5)
 xdiv2 vpr 0 tap2 tap_hi2 vpp_divider
 xcomp2 vdd 0 en tap2 vref_f ibias_comp2 run2 ready2 valid2 vpp_comp
 xctl2 vdd 0 en tap_hi2 vref_f ibias_ctl2 vctl2 vpp_vcoctl
@@ -49,9 +49,12 @@ let ratio_tap = tap1 / vpp1
 let ratio_tap_hi = hi1 / vpp1
 let trip_v = 1.2 / ratio_tap
 print settle_ns settle_hi_ns err10ns_pct ratio_tap ratio_tap_hi trip_v
-tran 1n 3u 0 1n
-meas tran lagv find v(tap2) at=2.9u
-let lag_mv = (2.9 - lagv * 19 / 7) * 1e3
-print lag_mv
+* at 1 V/us the trip error in mV is the delay in ns. The model takes this delay for the divider,
+* not settle_ns, whose slow tail is a few percent of a step.
+tran 1n 3.4u 0 1n
+meas tran t_tap when v(tap2)=1.2 rise=1
+meas tran vpp_tap find v(vpr) at=t_tap
+let ramp_delay_ns = (vpp_tap - tran1.trip_v) * 1e3
+print ramp_delay_ns
 .endc
 .end
