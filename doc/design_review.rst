@@ -182,3 +182,26 @@ bench. No limit of the specification was eased.
      - moderate
      - Open: a wider detector or a reference that tracks I_ref, checked at that crossing.
      - startup row at the crossings
+   * - 25
+     - The bias phase margin was read as H/(1 - H) from a follower driven at the OTA's divider input. That
+       drive reaches the OTA output without the mirror pole at od, so it read 74.7, 77.0 and 72.7 deg at tt, ss
+       and ff where the loop itself gives 68.0, 69.5 and 66.8 deg.
+     - moderate
+     - The bias bench breaks the loop at the OTA output of a copy of vpp_bias and measures it with Tian's
+       voltage and current probes. The copy is compared with the cell by the impedance at the gate line in every
+       run, and phase_margin_deg is printed only while the two agree within 1 ppm. The follower figure stays
+       beside it as phase_margin_follower_deg.
+     - row bias_stability at every corner
+   * - 26
+     - The divider tap settles within 1 % in 6.8 ns at tt but in 198 ns at ss and 229 ns at ff, because the wire,
+       gate and bottom-plate loads on the taps do not follow the MIM corner (about 12 %). The model's detector
+       would take a delay of some 200 ns from that figure.
+     - moderate
+     - Not mended, since it costs nothing. On a ramp through the trip the slow tail acts as a delay of 8.4 ns
+       at ss and -5.2 ns at ff (1.4 ns at tt). That delay is the MIM shift times the fixed load and the
+       divider's source resistance, so larger capacitors would shorten only the 1 % figure. At the ramp's slope
+       near target (0.65 V/us at ss, 2.4 V/us at ff) the trip moves 5.3 mV late at ss and 12.9 mV early at ff,
+       against 7.2 and 15.4 mV late from the comparator's own delay (11.1 and 6.4 ns). The model takes the
+       divider's delay from ramp_delay_ns of the divider bench.
+     - divider bench (ramp_delay_ns, settle_ns) at tt, ss and ff; rows function, vpp_low and vpp_high, which
+       simulate the divider itself

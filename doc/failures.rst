@@ -184,3 +184,15 @@ Last millivolts of stress at ff
    (the latch node x at 2.014 V and the driver outputs at 2.005 V). The same with a 3 um holding NMOS let a driver
    output reach 2.08 V at start-up. 18 fF on k1n and k2n gave 2.013 V (the NOR's inner node), and the 12 um holding
    PMOS alone gave 2.015 V. The row stays open at ff.
+
+Bias phase margin from a follower
+   The bias bench read the loop gain as H/(1 - H) from a follower driven at the OTA's divider input, which skips
+   the mirror pole at od and read 6 to 7 degrees high. The loop is now broken at the OTA output of a copy of the
+   cell. A first copy left out the enable logic and differed from the cell by 210 ppm in the impedance at the
+   gate line, so the whole cell is copied, and the two now agree to about 1e-6 ppm.
+
+Divider tap settling at the corners
+   At ss and ff the tap took about 200 ns to settle within 1 %, against 7 ns at tt, because its fixed loads do
+   not follow the MIM corner. The error is a 4.4 % tail that acts on a ramp as a delay of 8.4 ns at ss and
+   -5.2 ns at ff, and larger MIM capacitors would not change that delay. The divider was left as it is, and its
+   bench prints the delay on a ramp through the trip for the model.
