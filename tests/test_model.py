@@ -59,7 +59,8 @@ def test_pump_fit_through_noise():
 def test_pump_fit_with_no_settling_loss():
     pump = Pump(50e-12, 0.4, 40e-12, 5.2, 0.0, 1e-9, 3.1, 4e-12)
     fitted = Pump.fit(*sweeps(pump), dead_s=1e-9, c_fly_f=50e-12)
-    assert fitted.tau_s == pytest.approx(0, abs=1e-12)
+    # a tau far below the half period is the same law as none
+    assert fitted.settle(40e6) == pytest.approx(1, abs=1e-9)
     assert fitted.v_drive_v == pytest.approx(0.4, rel=1e-6)
 
 
@@ -127,7 +128,7 @@ def test_pump_fit_needs_two_clocks():
 def test_pump_fit_needs_points_past_the_knee():
     f, vpp, ipump, isupply = sweeps(PUMP)
     flat = vpp < 2.0
-    with pytest.raises(ModelError, match="past the knee"):
+    with pytest.raises(ModelError, match="knee of the law came out at .* outside the sweep"):
         Pump.fit(f[flat], vpp[flat], ipump[flat], isupply[flat], dead_s=1e-9, c_fly_f=50e-12)
 
 

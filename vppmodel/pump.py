@@ -21,6 +21,7 @@ class Pump:
     dead_s: float
     supply_ratio: float
     q_loss_c: float
+    body: float = 0.0
     fit_error: float = field(default=float("nan"), compare=False)
 
     def settle(self, f):
@@ -32,7 +33,7 @@ class Pump:
 
     def packet(self, f, vpp):
         """Charge into VPP per half period, the lesser of the cut-off law and the linear law."""
-        cut_off = self.c_fly_f * self.v_drive_v
+        cut_off = self.c_fly_f * (self.v_drive_v - self.body * np.asarray(vpp, dtype=float))
         linear = self.c_eff_f * (self.v_oc_v - np.asarray(vpp, dtype=float))
         return result(self.settle(f) * np.maximum(0, np.minimum(cut_off, linear)))
 
@@ -43,12 +44,13 @@ class Pump:
         return result(self.supply_ratio * self.current(f, vpp) + np.asarray(f, dtype=float) * self.q_loss_c)
 
     def output_resistance(self, f, vpp):
-        """1 / (2 f settle c_eff) past the knee, infinite in cut-off and above v_oc."""
-        f = np.asarray(f, dtype=float)
-        linear = self.c_eff_f * (self.v_oc_v - np.asarray(vpp, dtype=float))
-        past = (linear > 0) & (linear < self.c_fly_f * self.v_drive_v)
+        """1 / (2 f settle c_eff) past the knee, 1 / (2 f settle c_fly body) in cut-off, infinite above v_oc."""
+        f, vpp = np.asarray(f, dtype=float), np.asarray(vpp, dtype=float)
+        linear = self.c_eff_f * (self.v_oc_v - vpp)
+        cut_off = self.c_fly_f * (self.v_drive_v - self.body * vpp)
+        slope = np.where(linear < cut_off, self.c_eff_f, self.c_fly_f * self.body)
         with np.errstate(divide="ignore"):
-            return result(np.where(past, 1 / (2 * f * self.settle(f) * self.c_eff_f), np.inf))
+            return result(np.where((linear > 0) & (slope > 0), 1 / (2 * f * self.settle(f) * slope), np.inf))
 
     @classmethod
     def fit(cls, f_hz, vpp_v, ipump_a, isupply_a, dead_s, c_fly_f):
@@ -69,37 +71,34 @@ class Pump:
             if ipump[sweep].max() <= 0:
                 raise ModelError(f"pump fit: no positive pump current at {clock / 1e6:.4g} MHz")
 
-        # cut-off points start as the top of each sweep, then are those below the fitted knee
-        flat = np.zeros(len(f), dtype=bool)
-        for sweep in sweeps:
-            flat |= sweep & (ipump >= (1 - FLAT_BAND) * ipump[sweep].max())
-        past = None
-        for _ in range(8):
-            for clock, sweep in zip(clocks, sweeps):
-                if not np.any(flat & sweep):
-                    raise ModelError(f"pump fit: no point in cut-off at {clock / 1e6:.4g} MHz, the sweep must "
-                                     f"start below the knee at {knee:.3g} V")
-            levels = np.array([ipump[flat & sweep].mean() for sweep in sweeps])
-            tau, q_cut = _cut_off(clocks, levels / (2 * clocks), dead_s)
+        # the law's five parameters by least squares of the current relative to each sweep's largest,
+        # so that no point has to be sorted into cut-off or past the knee beforehand
+        scale = np.select(sweeps, [ipump[sweep].max() for sweep in sweeps])
+        top = np.argmax(ipump / (2 * f))
 
-            # charge per half period with the settling taken out, a line past the knee
-            settle = cls(c_fly_f, 0.0, 0.0, 0.0, tau, dead_s, 0.0, 0.0).settle(f)
-            charge = ipump / (2 * f * settle)
-            if past is None:
-                past = ~flat & (charge < (1 - KNEE_BAND) * q_cut) & (ipump > 0)
-            if np.unique(vpp[past]).size < 2:
-                raise ModelError("pump fit: fewer than 2 VPP values past the knee (5 % below the cut-off current), "
-                                 "so c_eff and v_oc cannot be fitted")
-            slope, intercept = np.polyfit(vpp[past], charge[past], 1)
-            if slope >= 0:
-                raise ModelError("pump fit: past the knee the charge per half period does not fall as VPP rises")
-            c_eff, v_oc = float(-slope), float(-intercept / slope)
-            knee = v_oc - q_cut / c_eff
+        def law(x):
+            v_drive, body, c_eff, v_oc, tau = x
+            return cls(c_fly_f, v_drive, c_eff, v_oc, tau, dead_s, 0.0, 0.0, body)
 
-            classes = vpp <= knee, (vpp > knee) & (ipump > 0)
-            if np.array_equal(classes[0], flat) and np.array_equal(classes[1], past):
-                break
-            flat, past = classes
+        def misfit(x):
+            if x[0] <= 0 or x[2] <= 0 or x[4] < 0 or x[3] <= vpp.min():
+                return np.inf
+            return rms((law(x).current(f, vpp) - ipump) / scale)
+
+        # a few starting values of tau, since the settling makes the misfit bumpy
+        half = 1 / (2 * clocks[-1])
+        fits = []
+        for tau in (0.0, 0.2 * half, 0.5 * half, 1.0 * half, 2.0 * half):
+            start = np.array([ipump[top] / (2 * f[top]) / c_fly_f, 0.0, 0.2 * c_fly_f, vpp.max() + 1.0, tau])
+            steps = np.array([0.1 * start[0], 0.02, 0.05 * c_fly_f, 0.5, 0.2 * half])
+            fits.append(_simplex(misfit, start, steps))
+        best = min(fits, key=misfit)
+        v_drive, body, c_eff, v_oc, tau = (float(value) for value in best)
+        knee = (c_eff * v_oc - c_fly_f * v_drive) / (c_eff - c_fly_f * body) if c_eff != c_fly_f * body else np.inf
+        if not vpp.min() < knee < vpp.max():
+            raise ModelError(f"pump fit: the knee of the law came out at {knee:.3g} V, outside the sweep "
+                             f"({vpp.min():.3g} to {vpp.max():.3g} V), so cut-off and output resistance cannot "
+                             f"both be fitted")
 
         # supply current on pump current and clock frequency
         design = np.column_stack([ipump, f])
@@ -114,37 +113,37 @@ class Pump:
                 raise ModelError(f"pump fit: {name} came out negative ({value:.4g}); the currents drawn from vdd "
                                  f"and delivered into VPP must both be positive")
 
-        pump = cls(c_fly_f, q_cut / c_fly_f, c_eff, v_oc, tau, dead_s, ratio, q_loss)
-        scale = np.select(sweeps, levels)
+        pump = cls(c_fly_f, v_drive, c_eff, v_oc, tau, dead_s, ratio, q_loss, body)
         pump.fit_error = rms((pump.current(f, vpp) - ipump) / scale)
         return pump
 
 
-def _cut_off(clocks, charges, dead_s):
-    """tau and the fully settled cut-off charge, from the cut-off charge per half period at each clock."""
-    spans = 1 / (2 * clocks) - dead_s
-    logs = np.log(charges)
-
-    def misfit(tau):
-        return np.var(logs - np.log(-np.expm1(-spans / tau)))
-
-    # a log grid, then golden section around its best point
-    grid = np.geomspace(1e-3 * spans.min(), 1e3 * spans.max(), 121)
-    best = int(np.argmin([misfit(tau) for tau in grid]))
-    if best == len(grid) - 1:
-        raise ModelError("pump fit: the cut-off current does not rise with the clock frequency, so tau cannot "
-                         "be fitted")
-    if best == 0:
-        tau = 0.0
-    else:
-        low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
-        golden = (np.sqrt(5) - 1) / 2
-        for _ in range(80):
-            left, right = high - golden * (high - low), low + golden * (high - low)
-            if misfit(np.exp(left)) < misfit(np.exp(right)):
-                high = right
+def _simplex(misfit, start, steps, rounds=2000, restarts=4):
+    """Nelder and Mead's downhill simplex, restarted from its own end with smaller steps."""
+    best = np.asarray(start, dtype=float)
+    for _ in range(restarts):
+        points = [best] + [best + np.eye(len(best))[k] * steps[k] for k in range(len(best))]
+        values = [misfit(point) for point in points]
+        for _ in range(rounds):
+            order = np.argsort(values)
+            points, values = [points[k] for k in order], [values[k] for k in order]
+            centre = np.mean(points[:-1], axis=0)
+            reflected = centre + (centre - points[-1])
+            tried = misfit(reflected)
+            if tried < values[0]:
+                expanded = centre + 2 * (centre - points[-1])
+                points[-1], values[-1] = max(((expanded, misfit(expanded)), (reflected, tried)), key=lambda p: -p[1])
+            elif tried < values[-2]:
+                points[-1], values[-1] = reflected, tried
             else:
-                low = left
-        tau = float(np.exp((low + high) / 2))
-    settle = np.ones_like(spans) if tau == 0 else -np.expm1(-spans / tau)
-    return tau, float(np.exp(np.mean(logs - np.log(settle))))
+                inner = centre + 0.5 * (points[-1] - centre)
+                if (value := misfit(inner)) < values[-1]:
+                    points[-1], values[-1] = inner, value
+                else:
+                    points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                    values = [misfit(point) for point in points]
+            if abs(values[-1] - values[0]) <= 1e-15 + 1e-12 * abs(values[0]):
+                break
+        best = points[int(np.argmin(values))]
+        steps = np.abs(steps) * 0.3
+    return best
