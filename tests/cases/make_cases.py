@@ -127,6 +127,58 @@ def stretch_case():
     write("stretch_known", "stretch", columns, {"tstop": 8e-6, "vdd": VDD, "final": 1e-6})
 
 
+def model_pump_case():
+    # 20 MHz, VPP swept 0 to 4.6 V in 3 us; 1.5 mA to 3 V falling 0.5 mA/V beyond, with a ripple at twice
+    # the clock that averages out over whole periods; supply 3.2 times the output plus 10 pC per cycle
+    f = 20e6
+    time = np.linspace(0, 3e-6, 3001)
+    vpp = 4.6 * time / 3e-6
+    mean = 1.5e-3 - 0.5e-3 * np.clip(vpp - 3.0, 0, None)
+    ipump = mean * (1 + 0.8 * np.cos(4 * np.pi * f * time))
+    columns = {"time": time, "w_vpp": vpp, "w_ipump": ipump, "w_ipump_supply": 3.2 * ipump + f * 10e-12,
+               "w_iclock_supply": np.full_like(time, f * 5e-12)}
+    write("model_pump", "pump", columns, {"fclk": f})
+
+
+def model_vco_case():
+    # en at 50 ns, clock from 60 ns; VPP at 0 V to 1.2 us, then to 3.5 V by 4.2 us; f = 60 MHz - 10 MHz/V.
+    # A sine clock, so edges interpolate exactly enough at 20 samples a period
+    time = np.linspace(0, 4.2e-6, 5251)
+    vpp = np.clip((time - 1.2e-6) / 3e-6, 0, 1) * 3.5
+    frequency = 60e6 - 10e6 * vpp
+    phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(time))))
+    clk = np.where(time > 60e-9, VDD / 2 * (1 - np.cos(2 * np.pi * (phase - np.interp(60e-9, time, phase)))), 0.0)
+    columns = {"time": time, "w_clk": clk, "w_vpp": vpp, "w_isupply": 20e-6 + 2e-12 * frequency}
+    write("model_vco", "vco", columns, {"tsettle": 1.2e-6})
+
+
+def model_detector_case():
+    # eight copies with trips 3.250 + 2 mV k, 10 mV of hysteresis and a 9 ns delay, on the deck's VPP; each
+    # run edge is 0.2 ns long and placed exactly, so the sampling costs no accuracy
+    corners = [(0, 3.2), (0.5e-6, 3.2), (1.1e-6, 3.32), (1.2e-6, 3.32), (1.8e-6, 3.18), (1.9e-6, 3.18),
+               (1.902e-6, 3.30), (2.1e-6, 3.30)]
+    at, level = (np.array(column) for column in zip(*corners))
+    delay, events = 9e-9, {}
+    for k in range(1, 9):
+        trip = 3.250 + 2e-3 * k
+        stop = np.interp(trip, level[1:3], at[1:3]) + delay
+        start = np.interp(trip - 10e-3, level[4:2:-1], at[4:2:-1]) + delay
+        late = np.interp(trip, level[5:7], at[5:7]) + delay
+        events[k] = [(stop, 0.0), (start, 1.0), (late, 0.0)]
+    edges_at = [t for k in events for t, _ in events[k]]
+    time = np.unique(np.round(np.concatenate([np.linspace(0, 2.1e-6, 1051), at, 99.5e-9 + np.arange(3) * 0.5e-9,
+                                     101.5e-9 + np.arange(3) * 0.5e-9, *[[t - 0.1e-9, t + 0.1e-9] for t in edges_at]]), 14))
+    vpp = np.interp(time, at, level)
+    columns = {"time": time, "w_en": step(time, 99.5e-9), "w_vpp": vpp, "w_ivpp": 8 * vpp / 1.65e6,
+               "w_icomp": np.full_like(time, 8 * 10e-6), "w_valid": step(time, 101.5e-9)}
+    for k in range(1, 9):
+        run = np.full_like(time, VDD)
+        for t, state in events[k]:
+            run = np.where(time >= t + 0.1e-9, state * VDD, np.where(time > t - 0.1e-9,
+                           run + (state * VDD - run) * (time - t + 0.1e-9) / 0.2e-9, run))
+        columns[f"v(run{k})"] = run
+    write("model_detector", "detector", columns, {"tsettle": 0.5e-6, "tfall": 1.2e-6, "tstep": 1.901e-6, "copies": 8})
+
 if __name__ == "__main__":
     ramp_case()
     overshoot_case()
@@ -134,3 +186,6 @@ if __name__ == "__main__":
     idle_case()
     garbled_cases()
     stretch_case()
+    model_pump_case()
+    model_vco_case()
+    model_detector_case()
