@@ -5,7 +5,7 @@ CONFIG ?= signoff/vpp.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout sim check signoff test crossings clean
+.PHONY: all netlists layout sim check signoff test crossings compare compare-tt compare-ss compare-ff clean
 
 all: netlists
 
@@ -42,6 +42,19 @@ signoff: netlists layout
 # the crossings of the specification's ranges, outside CI
 crossings: netlists layout
 	signoff run crossings/vpp_crossings.toml
+
+# the model against transistors from 10 uA to 2 mA at each corner, outside CI (make -j3 compare runs the
+# corners side by side); the spread comes from the 8-sample rows of the last whole sign-off run, and the
+# plots go to doc/
+COMPARE := build/compare
+compare: compare-tt compare-ss compare-ff
+	$(PYTHON) -m vppmodel.compare $(COMPARE) --ci build/signoff/vpp/spec/values.csv --plots doc
+
+compare-%: netlists layout
+	rm -rf $(COMPARE)/model_$* $(COMPARE)/regulation_$*
+	signoff sim $(CONFIG) model --corner $* -j 1 --out $(COMPARE)/model_$*
+	signoff sim $(CONFIG) regulation --corner $* --samples 0 --at iload=10e-6,200e-6,500e-6,1e-3,2e-3 \
+	    -j 2 --out $(COMPARE)/regulation_$*
 
 test:
 	$(PYTHON) -m pytest -q tests
