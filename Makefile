@@ -5,7 +5,7 @@ CONFIG ?= signoff/vpp.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout sim check signoff test crossings compare compare-tt compare-ss compare-ff clean
+.PHONY: all netlists layout sim check signoff test crossings compare clean
 
 all: netlists
 
