@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from vppmeas.waveform import read_waveform
+from vppmeas.figures import efficiency, mean_over
+from vppmeas.waveform import MeasurementError, read_meta, read_waveform
 
 from . import ModelError
 from .bench import RAMP_EN_S, RAMP_LOAD_A, fit
@@ -42,9 +43,30 @@ def corner_vdd(folder):
     return float(match[1])
 
 
+# a load that the pump cannot hold at the trip point gives no limit cycle; its figures are those of the
+# last part of the run, as in the model
+SETTLED_WINDOW_S = 2e-6
+
+
 def transistor_load(runs, corner, load_a):
-    name = f"{corner}_iload_{load_a:g}"
-    return printed(runs / f"regulation_{corner}" / "spec" / "regulation" / name / "post.log")
+    folder = runs / f"regulation_{corner}" / "spec" / "regulation" / f"{corner}_iload_{load_a:g}"
+    found = printed(folder / "post.log")
+    if "cycles" in found:
+        return found
+    try:
+        meta = read_meta(folder / "regulation.meta", ["tstop", "cload"])
+        wave = read_waveform(folder / "regulation.dat", {"vpp": "w_vpp", "iload": "w_iload", "vdd": "w_vdd",
+                                                          "idd": "w_idd"})
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    time, stop = wave["time"], meta["tstop"]
+    start = stop - SETTLED_WINDOW_S
+    inside = wave["vpp"][time >= start]
+    return {"cycles": 0, "vpp_min_v": float(inside.min()), "vpp_max_v": float(inside.max()),
+            "vpp_mean_v": mean_over(time, wave["vpp"], start, stop),
+            "ripple_mv": float(inside.max() - inside.min()) * 1e3,
+            "efficiency_pct": 100 * efficiency(time, wave["vpp"], wave["iload"], wave["vdd"], wave["idd"], start,
+                                               stop, meta["cload"])}
 
 
 def model_corner(runs, corner):
@@ -74,17 +96,21 @@ def table(runs, models, ci):
                      f"{bench['ramp_error_signed_pct']:+.1f}")
     lines += ["======  ==========  =====  =======", "",
               "Regulation, transistor / model", "",
-              "======  =======  ===============  ===============  =============  ==============",
-              "corner  load     VPP min (V)      VPP max (V)      ripple (mV)    efficiency (%)",
-              "======  =======  ===============  ===============  =============  =============="]
+              "======  =======  ===============  ===============  ===============  ===============  =========",
+              "corner  load     VPP min (V)      VPP max (V)      ripple (mV)      efficiency (%)   no cycle",
+              "======  =======  ===============  ===============  ===============  ===============  ========="]
     for corner in CORNERS:
         for load_a in LOADS_A:
             transistors = transistor_load(runs, corner, load_a)
             model = models[corner].regulation(load_a)
             cells = [f"{transistors[name]:.3f} / {model[name]:.3f}" if name.startswith("vpp")
                      else f"{transistors[name]:.1f} / {model[name]:.1f}" for name in FIGURES]
-            lines.append(f"{corner:<6}  {load_a * 1e6:<5.0f}uA  " + "  ".join(f"{cell:<15}" for cell in cells))
-    lines += ["======  =======  ===============  ===============  =============  ==============", ""]
+            held = "".join(mark for mark, found in (("t", transistors), ("m", model)) if not found["cycles"])
+            lines.append(f"{corner:<6}  {load_a * 1e6:<5.0f}uA  " + "  ".join(f"{cell:<15}" for cell in cells)
+                         + f"  {held or '-'}")
+    lines += ["======  =======  ===============  ===============  ===============  ===============  =========", "",
+              "no cycle: t where the transistors, m where the model, hold no limit cycle at that load, so the "
+              f"figures are those of the last {SETTLED_WINDOW_S * 1e6:g} us of the run.", ""]
     if ci:
         lines += ["VPP spread, 8 mismatch samples against the model's 3 sigma (V)", "",
                   "======  ==================  ==================",
