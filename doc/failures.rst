@@ -196,3 +196,17 @@ Divider tap settling at the corners
    not follow the MIM corner. The error is a 4.4 % tail that acts on a ramp as a delay of 8.4 ns at ss and
    -5.2 ns at ff, and larger MIM capacitors would not change that delay. The divider was left as it is, and its
    bench prints the delay on a ramp through the trip for the model.
+
+Pump fit on the transistor sweeps
+   The first fit of the pump sorted the points of each sweep into a flat cut-off part and a line past the knee,
+   and failed on the tt sweeps: on the slowest clock the charge per half period falls by about 10 % from 0.5 V
+   to 3 V before the knee, so the sorting put the knee below 0 V and left no point in cut-off. The law now has a
+   body term in the cut-off charge, and all five parameters are fitted together by least squares of the current
+   from several starting values of tau, with no sorting. The fit error is 1.5 to 4.3 % of each sweep's largest
+   current.
+
+Detector deck run time
+   The model's detector deck first held twelve mismatched copies over 4.2 us and took 265 s at tt, longer than
+   the rest of the model bench. It now holds eight copies, as many as the specification's mismatch rows use,
+   over 2.1 us, with the VPP slopes chosen so that the trip read on the slow rise moves by less than a
+   millivolt, and the remaining slope error is taken out with each copy's own delay.

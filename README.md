@@ -134,7 +134,8 @@ figures are in `doc/crossings.rst`.
 | `spice/vpp_gen.spice` | top level, leaf instances only |
 | `benches/` | ngspice testbenches, one per figure group |
 | `vppmeas/` | measurement code: ramp, limit cycles, efficiency, idle current, device stress |
+| `vppmodel/` | the model of the generator: pump, VCO, detector and overhead fitted to the block decks of `benches/model/`, the model bench and the comparison with transistor runs |
 | `signoff/` | sign-off configurations of the generator and of the drawn pump, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, outside CI |
-| `tests/` | tests of the measurement code on synthetic waveforms (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review, failure log, crossings, layout picture |
+| `tests/` | tests of the measurement code and the model on synthetic waveforms and known answers (`tests/cases/`), and planted faults (`tests/faults/`) |
+| `doc/` | datasheet, design review, failure log, crossings, plots and layout picture |
