@@ -4,10 +4,10 @@
 .param iload=500e-6
 .param cload=1n
 * a light load gives limit cycles of several us, and the window needs two of them
-.param tstop={iload < 50e-6 ? 36u : 8u}
+.param tstop={iload < 50e-6 ? 36u : 6u}
 .param settle=2u
-* between bursts the light load moves VPP slowly, so its step may be longer
-.param tmax={iload < 50e-6 ? 1n : 0.5n}
+* between bursts VPP moves slowly, and the edges set their own steps, so the limit is loose
+.param tmax={iload < 50e-6 ? 4n : 1n}
 .csparam tstop={tstop}
 .csparam settle={settle}
 .csparam cload={cload}

@@ -3,7 +3,7 @@
 
 .param iload=200e-6
 .param cload=1n
-.param tstop=8.1u
+.param tstop=5.1u
 .param final=1u
 .param fclk=20e6
 .csparam tstop={tstop}

@@ -100,6 +100,21 @@ mirrored nodes agrees within 0.018 % (d1a and d1b 2766.2 fF, d2a and d2b 2767.4 
 of the specification's ranges are in `doc/crossings.rst`. What is still open, with its reason, is listed in
 `signoff/pending`.
 
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff's faults check applies to a copy of the project. The check passes
+only if the named row or check fails on the copy.
+
+| Patch | The slip | Caught by |
+|---|---|---|
+| boost_mirror_unity | the vcoctl boost mirror drawn 1:1 with its diode | vco_fast |
+| interlock_strapped | the interlock inputs of the clock generator's dead-time gates left strapped to the rails | dead_time |
+| vctl_diode_half_width | the vctl diode entered with the width of one finger (W=2 at nf=2), so the VCO runs at about twice its frequency (41.2 MHz at target in the vco bench at tt, on a patched copy of revision dba8b0e) | vco_target |
+| pmos_well_touches_tub | the PMOS switch n-wells of the drawn pump placed 1 um from the deep n-well | LVS of vpp_pump |
+
+The vctl fault also moves the model: the model bench on the patched circuit fits a VCO of 42.2 MHz at target and
+gives a ramp of 1.015 us at tt, against 1.232 us clean (datasheet, section The model).
+
 ## Use
 
 Set up (Python packages) and test:
