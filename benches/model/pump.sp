@@ -17,7 +17,7 @@ xpump vdd 0 phi1p phi1n phi2p phi2n vpp s1a s1b s2a s2b vmid nw1a nw1b pw1a pw1b
 xwells vdd 0 vmid vpp s1a s1b s2a s2b nw1a nw1b pw1a pw1b dnw1 nw2a nw2b pw2a pw2b dnw2 vpp_pump_wells
 
 * vpp swept past the knee of the cut-off law, slow against the pump's own settling
-.param tsweep=2u vtop=4.6
+.param tsweep=3u vtop=4.6
 .csparam fclk={fclk}
 vhold hold 0 pwl(0 0 {tsweep} {vtop})
 rhold vpp hold 10

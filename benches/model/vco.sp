@@ -13,7 +13,7 @@ xenable en_b 0 0 vclk vclk en sky130_fd_sc_hd__inv_2
 xrun 0 0 0 vclk vclk run sky130_fd_sc_hd__inv_2
 
 * vpp held at 0 V while vref_f settles, then swept through target
-.param tsettle=0.4u tsweep=3u vtop=3.5
+.param tsettle=1.2u tsweep=3u vtop=3.5
 .csparam tsettle={tsettle}
 vvpp vpp_source 0 pwl(0 0 {tsettle} 0 {tsettle+tsweep} {vtop})
 rvpp vpp_source vpp 1k
