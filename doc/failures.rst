@@ -210,3 +210,14 @@ Detector deck run time
    the rest of the model bench. It now holds eight copies, as many as the specification's mismatch rows use,
    over 2.1 us, with the VPP slopes chosen so that the trip read on the slow rise moves by less than a
    millivolt, and the remaining slope error is taken out with each copy's own delay.
+
+CI over its time on a slower machine
+   The CI run of revision 1dd5f8e, the first with the model bench, took 2503 s and 288 CPU minutes on 8 cores,
+   against 1057 s and 114 CPU minutes for revision c21761d. The model bench cost 32 CPU minutes, but most of the
+   rise came from the machine: the ramp bench at tt took 171 s alone against 96 to 107 s on the machine of the
+   earlier run, and up to 295 s with eight runs side by side. The regulation runs, 54 of them with the mismatch
+   samples, took 139 CPU minutes. They now stop at 6 us above 50 uA (8 whole limit cycles still fit with room,
+   the slowest needing 4.9 us) with a 1 ns step limit, and at 10 uA the step limit is 4 ns, since between bursts
+   VPP moves slowly and the pump edges set their own steps. At tt the figures moved by at most 0.4 mV and 0.4
+   points of efficiency, at a third of the run time at 10 uA and a little over half at 500 uA. The stretch run
+   stops at 5.1 us and the model's pump and VCO sweeps are shorter.
