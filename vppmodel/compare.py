@@ -22,6 +22,7 @@ from . import ModelError
 from .bench import RAMP_EN_S, RAMP_LOAD_A, fit
 
 CORNERS = ("tt", "ss", "ff")
+REGULATION_RULE = "======  =======  ===============  ===============  ===============  ===============  ========="
 LOADS_A = (10e-6, 200e-6, 500e-6, 1e-3, 2e-3)
 FIGURES = ("vpp_min_v", "vpp_max_v", "ripple_mv", "efficiency_pct")
 COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
@@ -96,9 +97,9 @@ def table(runs, models, ci):
                      f"{bench['ramp_error_signed_pct']:+.1f}")
     lines += ["======  ==========  =====  =======", "",
               "Regulation, transistor / model", "",
-              "======  =======  ===============  ===============  ===============  ===============  =========",
+              REGULATION_RULE,
               "corner  load     VPP min (V)      VPP max (V)      ripple (mV)      efficiency (%)   no cycle",
-              "======  =======  ===============  ===============  ===============  ===============  ========="]
+              REGULATION_RULE]
     for corner in CORNERS:
         for load_a in LOADS_A:
             transistors = transistor_load(runs, corner, load_a)
@@ -108,7 +109,7 @@ def table(runs, models, ci):
             held = "".join(mark for mark, found in (("t", transistors), ("m", model)) if not found["cycles"])
             lines.append(f"{corner:<6}  {load_a * 1e6:<5.0f}uA  " + "  ".join(f"{cell:<15}" for cell in cells)
                          + f"  {held or '-'}")
-    lines += ["======  =======  ===============  ===============  ===============  ===============  =========", "",
+    lines += [REGULATION_RULE, "",
               "no cycle: t where the transistors, m where the model, hold no limit cycle at that load, so the "
               f"figures are those of the last {SETTLED_WINDOW_S * 1e6:g} us of the run.", ""]
     if ci:
