@@ -5,7 +5,7 @@ CONFIG ?= signoff/vpp.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists layout sim check signoff test crossings compare clean
+.PHONY: all netlists layout sim check signoff signoff-vpp signoff-pump test crossings compare clean
 
 all: netlists
 
@@ -35,9 +35,21 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the pump's configuration (its drawn core: DRC, LVS, extraction and the pump bench) runs on one core beside the
+# generator's, so that its serial steps hide under the generator's run; -O keeps each configuration's report
+# whole in the log. On 8 cores one ngspice run of the generator took 41 s alone, 50 s with six side by side and
+# 58 s with eight (CPU seconds, regulation at ss and 500 uA), so above four cores the generator's benches take
+# three quarters of them.
+SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n * 3 / 4 : n )))
+
 signoff: netlists layout
-	signoff run $(CONFIG)
-	signoff run signoff/vpp_pump.toml
+	$(MAKE) -j2 -O signoff-vpp signoff-pump
+
+signoff-vpp:
+	signoff run -j $(SIGNOFF_CORES) $(CONFIG)
+
+signoff-pump:
+	signoff run -j 1 signoff/vpp_pump.toml
 
 # the crossings of the specification's ranges, outside CI
 crossings: netlists layout
@@ -61,9 +73,7 @@ compare-%: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists layout
-	signoff run $(CONFIG)
-	signoff run signoff/vpp_pump.toml
+check: signoff
 	$(PYTHON) -m pytest -q tests
 
 clean:

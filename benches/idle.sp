@@ -2,7 +2,9 @@
 .include ../spice/vpp_gen.spice
 
 .param cload=1n
-.param tstop=150u
+* the first packet drains by about 46 us at tt and a limit cycle lasts about 30 us, so 100 us holds a whole
+* cycle after the first trip with 24 us to spare
+.param tstop=100u
 .param settle=2u
 .csparam tstop={tstop}
 .csparam settle={settle}

@@ -58,7 +58,10 @@ rshort short 0 10
 + v(bnw1a)={vdd} v(bnw1b)={vdd} v(bnw2a)={vdd} v(bnw2b)={vdd}
 + v(bdnw1)={vdd} v(bdnw2)={vdd}
 
-.tran 0.1n 8u 0 0.2n
+* the source edges set their own steps; 0.5 ns against 0.2 ns moved isub_short by 4 % at tt. The shorted pump's
+* substrate current settles with a tail of about 1 us: at tt its mean over 4.5 to 5.5 us is within 1 % of its
+* mean over 7.5 to 8 us, and by 5.5 us the parked pump's load has taken VPP from 3.3 V to 0.56 V
+.tran 0.1n 5.5u 0 0.5n
 
 .control
 save v(vppa) i(vshort)
@@ -83,12 +86,12 @@ let isub_short = -(@d.xbw.xddn1.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 + + @q.xbw.xqp2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqp2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 + + @q.xbw.xqo1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqo1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 + + @q.xbw.xqo2a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xbw.xqo2b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
-meas tran isub_parked_a avg isub_parked from=0 to=8u
-meas tran isub_parked_max_a max isub_parked from=0 to=8u
-meas tran isub_short_a avg isub_short from=6u to=8u
-meas tran isub_short_max_a max isub_short from=6u to=8u
-meas tran ishort_a avg i(vshort) from=6u to=8u
-meas tran vpp_parked_v find v(vppa) at=8u
+meas tran isub_parked_a avg isub_parked from=0 to=5.5u
+meas tran isub_parked_max_a max isub_parked from=0 to=5.5u
+meas tran isub_short_a avg isub_short from=4.5u to=5.5u
+meas tran isub_short_max_a max isub_short from=4.5u to=5.5u
+meas tran ishort_a avg i(vshort) from=4.5u to=5.5u
+meas tran vpp_parked_v find v(vppa) at=5.5u
 let isub_parked_ua = abs(isub_parked_a)*1e6
 let isub_parked_max_ua = isub_parked_max_a*1e6
 let isub_short_ua = abs(isub_short_a)*1e6

@@ -3,7 +3,8 @@
 
 .param iload=200e-6
 .param cload=1n
-.param tstop=8.1u
+* the slowest ramp (ss) ends near 2.8 us, so the last 1 us from 4.1 us on is the final value
+.param tstop=5.1u
 .param final=1u
 .csparam tstop={tstop}
 .csparam final={final}
@@ -30,7 +31,8 @@ cready ready 0 5f
 
 * vmid follows the operating point; a 0 V preset left the stage-2 p-well at -0.8 V on the first edge and stopped the run
 .ic v(vpp)=0
-.tran 0.1n {tstop} 0 0.2n
+* the clock edges set their own steps; 0.5 ns against 0.2 ns moved the ss ramp by 0.2 %
+.tran 0.1n {tstop} 0 0.5n
 .save v(vpp) v(en)
 
 .control

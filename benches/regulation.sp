@@ -3,9 +3,11 @@
 
 .param iload=500e-6
 .param cload=1n
-* a light load gives limit cycles of several us, and the window needs two of them
-.param tstop={iload < 50e-6 ? 36u : 6u}
-.param settle=2u
+* a light load gives limit cycles of 4.5 to 8.5 us, and the window needs two of them after the first decision's
+* packet has drained (up to 18 us at ff); above 50 uA the rail settles within 1 us and a limit cycle lasts about
+* 1 nF times 70 mV over the load, so the window holds twelve of them, and at least 2 us where no cycle forms
+.param settle={iload < 50e-6 ? 2u : 1.2u}
+.param tstop={iload < 50e-6 ? 36u : settle + max(2u, 12*cload*70m/iload)}
 * between bursts VPP moves slowly, and the edges set their own steps, so the limit is loose
 .param tmax={iload < 50e-6 ? 4n : 1n}
 .csparam tstop={tstop}

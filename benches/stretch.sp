@@ -3,7 +3,8 @@
 
 .param iload=200e-6
 .param cload=1n
-.param tstop=5.1u
+* the fixed clock's ramp ends near 2.5 us at tt, so the last 1 us from 3.1 us on is the final value
+.param tstop=4.1u
 .param final=1u
 .param fclk=20e6
 .csparam tstop={tstop}
@@ -51,7 +52,8 @@ cready_vco ready_vco 0 5f
 cready_fixed ready_fixed 0 5f
 
 .ic v(vpp_vco)=0 v(vpp_fixed)=0
-.tran 0.1n {tstop} 0 0.2n
+* the clock edges set their own steps, as in the ramp bench
+.tran 0.1n {tstop} 0 0.5n
 .save v(vpp_vco) v(vpp_fixed) v(en) i(vsupply_vco) i(vsupply_fixed) v(vdd_vco)
 
 .control
