@@ -31,7 +31,8 @@ cready ready 0 5f
 
 * vmid follows the operating point; a 0 V preset left the stage-2 p-well at -0.8 V on the first edge and stopped the run
 .ic v(vpp)=0
-* the clock edges set their own steps; 0.5 ns against 0.2 ns moved the ss ramp by 0.2 %
+* the clock edges set their own steps; 0.5 ns against 0.2 ns lengthened the ramp by 0.2 % at ss and 1.1 % at tt
+* and ff (CI runs of 63aa4aa and 97397ea)
 .tran 0.1n {tstop} 0 0.5n
 .save v(vpp) v(en)
 

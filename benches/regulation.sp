@@ -4,10 +4,14 @@
 .param iload=500e-6
 .param cload=1n
 * a light load gives limit cycles of 4.5 to 8.5 us, and the window needs two of them after the first decision's
-* packet has drained (up to 18 us at ff); above 50 uA the rail settles within 1 us and a limit cycle lasts about
-* 1 nF times 70 mV over the load, so the window holds twelve of them, and at least 2 us where no cycle forms
-.param settle={iload < 50e-6 ? 2u : 1.2u}
-.param tstop={iload < 50e-6 ? 36u : settle + max(2u, 12*cload*70m/iload)}
+* packet has drained (up to 18 us at ff); above 50 uA the limit cycles are steady by 1.6 us (ss, 500 uA) and one
+* lasts about 1 nF times 70 mV over the load, so the window holds twelve of them, and at least 2.4 us, since one
+* mismatch sample at ss and 500 uA cycles every 0.21 us; where no cycle forms the last 2 us are read
+.param settle=2u
+* above 50 uA VPP starts over every sample's trip point and droops to it within 0.4 us: from 3.28 V at ss and
+* 500 uA, where the pump's surplus near the trip point is small, a sample that trips near 3.28 V climbed for 3.7 us
+.param vstart={iload < 50e-6 ? 3.28 : 3.32}
+.param tstop={iload < 50e-6 ? 36u : settle + max(2.4u, 12*cload*70m/iload)}
 * between bursts VPP moves slowly, and the edges set their own steps, so the limit is loose
 .param tmax={iload < 50e-6 ? 4n : 1n}
 .csparam tstop={tstop}
@@ -35,9 +39,9 @@ bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
 cready ready 0 5f
 
 * preset near the steady state with phase 1 high
-.ic v(vpp)=3.28 v(xgen.vmid)={(vdd+3.28)/2}
-+ v(xgen.s1a)={(vdd+3.28)/2} v(xgen.s1b)={vdd}
-+ v(xgen.s2a)={(vdd+3.28)/2} v(xgen.s2b)=3.28
+.ic v(vpp)={vstart} v(xgen.vmid)={(vdd+vstart)/2}
++ v(xgen.s1a)={(vdd+vstart)/2} v(xgen.s1b)={vdd}
++ v(xgen.s2a)={(vdd+vstart)/2} v(xgen.s2b)={vstart}
 .tran 0.1n {tstop} 0 {tmax}
 .save v(vpp) v(xgen.run) i(vsense) v(vdd) i(vsupply)
 

@@ -220,4 +220,32 @@ CI over its time on a slower machine
    the slowest needing 4.9 us) with a 1 ns step limit, and at 10 uA the step limit is 4 ns, since between bursts
    VPP moves slowly and the pump edges set their own steps. At tt the figures moved by at most 0.4 mV and 0.4
    points of efficiency, at a third of the run time at 10 uA and a little over half at 500 uA. The stretch run
-   stops at 5.1 us and the model's pump and VCO sweeps are shorter.
+   stops at 5.1 us. The model's pump and VCO sweeps were shortened too, but that CI run (revision 63aa4aa,
+   1726 s) failed model_ramp at ss with 16.8 %, so they went back to their earlier length.
+
+CI still over its time with the model sweeps restored
+   The whole CI run of revision 053c35a, with the model sweeps restored, took 2035 s, still over 30 minutes, and an
+   estimate from the run times of its benches gave about 210 CPU minutes. Three findings shaped the cuts. First,
+   this machine slows each run when the cores fill: one regulation run at ss and 500 uA took 41 CPU seconds alone,
+   44 with four side by side, 50 with six and 58 with eight, so the generator's configuration now takes three
+   quarters of the cores. Second, the regulation window above 50 uA held 30 or more limit cycles where twelve
+   suffice: it now lasts twelve limit cycles of about 1 nF times 70 mV over the load, at least 2.4 us. Third, the
+   ramp, stretch and pump-well decks held a 0.2 ns step limit where their clock edges set their own steps: at 0.5
+   ns the ramp lengthened by 0.2 % at ss and 1.1 % at tt and ff, the stretch ratio moved by 1 % and the shorted
+   pump's substrate current by 4 % at tt. The ramp now stops at 5.1 us, the stretch run at 4.1 us, the pump-well
+   run at 5.5 us (the shorted pump's substrate current settles with a tail of about 1 us) and the idle run at 100
+   us, each with a whole window left after its slowest corner. The pump's configuration (DRC, LVS, extraction, the
+   pump bench) now runs on one core beside the generator's. The first whole CI run with these cuts (revision
+   97397ea, 1292 s for the generator's rows) failed vpp_low and vpp_high: at ss and 500 uA mismatch sample 8 trips
+   near 3.28 V, the preset, and the pump, whose surplus over 500 uA is small there at ss, took 3.7 us to climb to
+   it, so a 3.2 us run held no limit cycle. Above 50 uA VPP now starts at 3.32 V, over every sample's trip point,
+   and droops to it within 0.4 us. From there the limit cycles are steady by 1.6 us in every sample (ss, 500 uA),
+   so the window opens at 2 us again, and it lasts at least 2.4 us, since another ss sample cycles every 0.21 us
+   and gave only 8 whole cycles in 2 us. Five other cuts were tried and dropped. A 10 ns step limit at 10 uA halved
+   the droop between bursts and doubled the limit cycle, and Gear integration at 4 ns gave a 5.0 us cycle against
+   4.6 us from the trapezoidal rule at both 4 ns and 2 ns, so the light-load runs keep the trapezoidal rule at 4
+   ns. A light-load preset 80 mV lower did not shorten the wait for the first trip, since the first decision's
+   packet lifts VPP to the same height. A load pulse that drained that packet at 0.6 us left some mismatch samples
+   with a 13 us limit cycle (one packet about twice the usual); the dip drives the VCO control towards its fast
+   end, and its slow return is the likely cause, which was not traced further. Last, KLU in place of ngspice's
+   default sparse solver gave the same run time.

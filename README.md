@@ -133,8 +133,10 @@ make check
 ```
 
 `make check` netlists the xschem schematics, draws and extracts the pump (`make layout`), runs
-`signoff run signoff/vpp.toml` and `signoff run signoff/vpp_pump.toml` whole and then the measurement tests
-under pytest. `signoff` is a tool this project needs: it is installed on the
+`signoff run signoff/vpp.toml` and, beside it on one core, `signoff run signoff/vpp_pump.toml`, both whole,
+and then the measurement tests under pytest. Above four cores the generator's configuration takes three
+quarters of them (`SIGNOFF_CORES` sets another count), since on this machine eight ngspice runs side by side
+each took 40 % more CPU time than one alone. `signoff` is a tool this project needs: it is installed on the
 development machines and is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` runs the
 same command in a clean home and prints the pending list first.
