@@ -72,7 +72,7 @@ CI (see Crossings).
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of revision 63aa4aa (``.ci/run`` on a clean clone, 2026-12-23), at the
+The figures below come from the CI run of revision 461b1e5 (``.ci/run`` on a clean clone, 2026-12-23), at the
 three corners. Every bench that holds the pump simulates the drawn pump as extracted (capacitance only, parallel
 fingers merged) beside the other blocks' schematics; a figure marked schematic comes from a block bench without
 the pump. min and max are the extremes over the corners, with the corner that gave them. The VPP window rows
@@ -92,48 +92,48 @@ take the worst of their two loads at each corner.
      - Source
    * - VPP after the ramp (function)
      - 1 nF, 200 uA
-     - 3.263 (ss)
-     - 3.269
-     - 3.278 (ff)
+     - 3.265 (ss)
+     - 3.268
+     - 3.279 (ff)
      - V
      - 3.168 to 3.432
      - extracted pump
    * - Ramp, 0 V to within 2 % of final
      - 1 nF, 200 uA
-     - 0.77 (ff)
-     - 1.25
+     - 0.78 (ff)
+     - 1.26
      - 2.80 (ss)
      - us
      - at most 4
      - extracted pump
    * - VPP low, mean less 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.212 (ss)
-     - 3.218
-     - 3.221 (ff)
+     - 3.214 (ss)
+     - 3.219
+     - 3.222 (ff)
      - V
      - at least 3.168
      - extracted pump
    * - VPP high, mean plus 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.317 (ss)
-     - 3.354
-     - 3.354 (tt)
+     - 3.307 (ss)
+     - 3.325
+     - 3.329 (ff)
      - V
      - at most 3.432
      - extracted pump
    * - Ripple, peak to peak
      - 500 uA
-     - 27.9 (ss)
-     - 61.0
-     - 63.1 (ff)
+     - 27.0 (ss)
+     - 46.6
+     - 62.7 (ff)
      - mV
      - at most 120
      - extracted pump
    * - Efficiency, all supply current
      - 200 uA
-     - 44.4 (ff)
-     - 51.3
+     - 44.7 (ff)
+     - 51.5
      - 55.8 (ss)
      - %
      - at least 35
@@ -228,9 +228,9 @@ take the worst of their two loads at each corner.
      - extracted pump
    * - Model ramp against transistors
      - 
-     - 0.2 (tt)
-     - 0.2
-     - 16.8 (ss)
+     - 1.9 (tt)
+     - 1.9
+     - 7.6 (ss)
      - %
      - at most 15
      - model
@@ -245,7 +245,7 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp against a fixed 20 MHz clock
      - 
      -
-     - 0.503
+     - 0.506
      -
      - 
      - at most 0.75 (tt)
@@ -253,7 +253,7 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp energy against a fixed 20 MHz clock
      - 
      -
-     - 0.963
+     - 0.965
      -
      - 
      - at most 1.0 (tt)
@@ -262,6 +262,11 @@ take the worst of their two loads at each corner.
 stress_1v8 is the one row not met, by 15 mV at ff. It is listed with its reason in the open items, and the
 pump's locked row runs on the same netlists in a project row of the generator (the pump current above), since
 signoff cannot judge a bench that holds the schematic-only well cell against a drawn configuration.
+
+The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: in the CI run it read
+46.6 mV, and a run of the same bench on the same circuit at the same revision, whose extraction listed the same
+capacitors in another order, read 61.2 mV (the CI run of revision 63aa4aa read 61.0 mV). Mismatch samples at tt
+fall in both modes (46 to 64 mV). Both are well within the limit, and the ripple row takes its worst corner.
 
 Enable and ready timing
 -----------------------
@@ -301,16 +306,17 @@ mismatched copies, and the overhead is a static current plus a charge per clock 
 generator edge by edge, so its ramp, ripple and efficiency are measured by the same code as the transistor
 runs.
 
-Every parameter is fitted at the corner by the model bench in each CI run, and the bench compares the model's
-ramp with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 1dd5f8e the model's ramp was 1.232, 3.012 and
-0.729 us at tt, ss and ff against 1.245, 2.795 and 0.768 us on transistors (errors of -1.1, +7.8 and -5.1 %).
-The CI run of revision 63aa4aa, with shorter pump and VCO sweeps in the model's decks, read 16.8 % at ss, so
-those decks are back to the sweeps of revision 1dd5f8e; no whole CI run was made after that change.
+Every parameter is fitted at the corner by the model bench in each CI run, and the bench compares the model's ramp
+with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 461b1e5 the
+model's ramp was 1.232, 3.012 and 0.729 us at tt, ss and ff against 1.256, 2.799 and 0.778 us on transistors
+(errors of -1.9, +7.6 and -6.4 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the model's decks
+read 16.8 % at ss, so the decks keep their longer sweeps.
 
-Outside CI, ``make -j3 compare`` runs the model bench and the regulation bench at 10 uA to 2 mA on nominal
-devices at each corner, and ``python3 -m vppmodel.compare`` writes the table below and the plots. The figures
-come from the simulations of that target at revision 8d94ec1 and the table of revision ffb6480 (the same
-circuits as the CI run). Each cell gives the transistors, then the model.
+Outside CI, ``make -j3 compare`` runs the model bench and the regulation bench at 10 uA to 2 mA on nominal devices
+at each corner, and ``python3 -m vppmodel.compare`` writes the table below and the plots. The figures come from the
+simulations of that target at revision 8d94ec1 and the table of revision ffb6480 (the same circuits as the CI run;
+the regulation deck then ran 8 us at a 0.5 ns step limit from a 3.28 V preset above 10 uA, and the model decks were
+those of the CI run). Each cell gives the transistors, then the model.
 
 .. list-table::
    :header-rows: 1
@@ -405,9 +411,25 @@ edge that starts it and takes the packet from VPP and the clock alone: in the tr
 after a long stop is larger (about 50 mV against 37 mV at tt and 10 uA, since vmid has recovered) and the ring's
 first edge after run rises comes up to 27 ns late. The ripple row (at most 120 mV at 500 uA) is judged on transistors only.
 
-The model's VPP spread (its limit cycle less or plus three times the sigma of its eight detector copies) was not
-yet compared in a table with the eight mismatch samples of the sign-off run; ``make compare`` does it from the
-last whole sign-off run's values.
+The model's VPP spread is its limit cycle less or plus three times the sigma of its eight detector copies. The
+table below sets it beside the 8-sample mismatch rows of the CI run of revision 461b1e5 (the worse of 10 and
+500 uA at each corner), with the model fitted from the ``make compare`` runs of revision 8d94ec1, whose circuits
+are those of the CI run; ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
+wrote it.
+
+======  ==================  ===================
+corner  low, samples/model  high, samples/model
+======  ==================  ===================
+tt      3.219 / 3.238       3.325 / 3.293
+ss      3.214 / 3.236       3.307 / 3.274
+ff      3.222 / 3.238       3.329 / 3.312
+======  ==================  ===================
+
+This is a miss of the model: its window is 16 to 22 mV too high at the low end and 17 to 33 mV too low at the
+high end, narrower than the samples' by 33 to 55 mV. Two causes are likely. The model's ripple is low (above),
+and the samples' 3 sigma holds the spread of each sample's ripple as well as of its trip point, while the model
+spreads only the trip point. The sigma of eight samples is itself uncertain by about a quarter. The rows
+vpp_low and vpp_high are judged on the transistor samples only.
 
 The planted circuit fault of the VCO control (its diode MNctl drawn at half width, caught by vco_target) moves
 the model as it moves the transistors. In the model bench at tt on the patched circuit (revision bc9cf0b with

@@ -248,4 +248,7 @@ CI still over its time with the model sweeps restored
    packet lifts VPP to the same height. A load pulse that drained that packet at 0.6 us left some mismatch samples
    with a 13 us limit cycle (one packet about twice the usual); the dip drives the VCO control towards its fast
    end, and its slow return is the likely cause, which was not traced further. Last, KLU in place of ngspice's
-   default sparse solver gave the same run time.
+   default sparse solver gave the same run time. The CI run of revision 461b1e5 then passed with only stress_1v8
+   open, in 1631 s and 157 CPU minutes on 8 cores; a reference run (regulation at ss and 500 uA, alone) took 57 CPU
+   seconds just before it and 40 just after, and 70 an hour earlier, so this machine's speed itself varies by up to
+   1.7 times.

@@ -53,7 +53,7 @@ merged, which every bench of the generator simulates. signoff matches that netli
 
 ## Results
 
-The figures below come from the CI run of revision 63aa4aa (`.ci/run` on a clean clone, 2026-12-23). Every bench
+The figures below come from the CI run of revision 461b1e5 (`.ci/run` on a clean clone, 2026-12-23). Every bench
 that holds the pump simulates the drawn pump as extracted (capacitance only, parallel fingers merged); the other
 blocks are their schematics. The model column gives the model of `vppmodel/`, fitted by the model bench of the
 same run at each corner from its own block decks; the VCO figures of the model are its table at 0 and 3.3 V,
@@ -62,27 +62,23 @@ The whole sign-off run writes its own table to `build/signoff/vpp/spec/table.md`
 [doc/datasheet.rst](doc/datasheet.rst), holds the electrical characteristics, the timing, the model against
 transistor runs from 10 uA to 2 mA and the curves.
 
-That run had shorter pump and VCO sweeps in the model's decks and read model_ramp at 16.8 % at ss (0.2 % at tt,
-3.7 % at ff), so the decks are back to those of revision 1dd5f8e, whose CI run gave 1.1, 7.8 and 5.1 %. No whole
-CI run was made on the final revision.
-
 | Row | Limit | tt | ss | ff | model, tt / ss / ff | first landing, tt / ss / ff |
 |---|---|---|---|---|---|---|
-| function (VPP after the ramp) | 3.168 to 3.432 V | 3.269 | 3.263 | 3.278 | 3.264 / 3.255 / 3.274 | 3.269 / 3.262 / 3.278 |
-| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.25 | 2.80 | 0.77 | 1.24 / 3.26 / 0.74 | 1.21 / 2.68 / 0.74 |
-| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.218 | 3.212 | 3.221 | 3.238 / 3.236 / 3.239 | 3.223 / 3.216 / 3.224 |
-| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.354 | 3.317 | 3.329 | 3.290 / 3.272 / 3.311 | 3.310 / 3.310 / 3.332 |
-| ripple at 500 uA | at most 120 mV | 61.0 | 27.9 | 63.1 | 34.2 / 16.9 / 55.0 | 42.5 / 28.9 / 57.3 |
-| efficiency at 200 uA | at least 35 % | 51.3 | 55.8 | 44.4 | 49.5 / 48.7 / 45.1 | 52.8 / 58.4 / 45.9 |
-| vco_fast, VPP at 0 V | at least 40 MHz | 58.3 | 47.3 | 65.9 | 58.2 / 47.3 / 65.9 | 62.9 / 51.9 / 70.4 |
+| function (VPP after the ramp) | 3.168 to 3.432 V | 3.268 | 3.265 | 3.279 | 3.266 / 3.256 / 3.277 | 3.269 / 3.262 / 3.278 |
+| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.26 | 2.80 | 0.78 | 1.23 / 3.01 / 0.73 | 1.21 / 2.68 / 0.74 |
+| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.219 | 3.214 | 3.222 | 3.238 / 3.236 / 3.239 | 3.223 / 3.216 / 3.224 |
+| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.325 | 3.307 | 3.329 | 3.293 / 3.275 / 3.312 | 3.310 / 3.310 / 3.332 |
+| ripple at 500 uA | at most 120 mV | 46.6 | 27.0 | 62.7 | 37.0 / 18.9 / 56.3 | 42.5 / 28.9 / 57.3 |
+| efficiency at 200 uA | at least 35 % | 51.5 | 55.8 | 44.7 | 50.6 / 51.1 / 45.7 | 52.8 / 58.4 / 45.9 |
+| vco_fast, VPP at 0 V | at least 40 MHz | 58.3 | 47.3 | 65.9 | 58.3 / 47.3 / 65.9 | 62.9 / 51.9 / 70.4 |
 | vco_target, VPP at 3.3 V | 15 to 28 MHz | 20.3 | 16.8 | 21.2 | 20.9 / 17.4 / 21.7 | 22.1 / 18.6 / 22.8 |
 | idle supply current, no load | at most 80 uA (tt) | 68.1 |  |  |  | 60.7 |
 | stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 1.849 | 1.677 | 2.015 (missed) |  | 2.07 / 1.97 / 2.33 |
 | bias_stability, phase margin by loop break | at least 45 deg | 68.0 | 69.5 | 66.8 |  | 75.8 / 77.9 / 73.8 (follower) |
 | startup, en to the first full pump clock | at most 100 ns | 57.4 | 81.3 | 50.8 |  | 56.0 / 82.5 / 37.8 |
-| model_ramp, model ramp against transistors | at most 15 % | 0.2 | 16.8 | 3.7 | (this row) | no model |
-| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.503 |  |  |  | 0.472 |
-| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.963 |  |  |  | 0.946 |
+| model_ramp, model ramp against transistors | at most 15 % | 1.9 | 7.6 | 6.4 | (this row) | no model |
+| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.506 |  |  |  | 0.472 |
+| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.965 |  |  |  | 0.946 |
 
 The project's own rows hold too, in the same run.
 
@@ -91,8 +87,8 @@ The project's own rows hold too, in the same run.
 | pump current at 3.3 V on an 18 MHz clock | at least 500 uA | 1508 | 879 | 2134 |
 | largest voltage on a 5 V device | at most 5.5 V | 3.14 | 3.61 | 3.22 |
 | mean substrate current, ramp at 10 uA | at most 5 uA | 0.17 | 0.16 | 0.59 |
-| mean substrate current, parked with 500 uA | at most 1 uA | 0.011 | 0.015 | 0.007 |
-| mean substrate current, clocked into a shorted VPP | at most 10 uA | 0.182 | 0.0135 | 1.66 |
+| mean substrate current, parked with 500 uA | at most 1 uA | 0.015 | 0.022 | 0.010 |
+| mean substrate current, clocked into a shorted VPP | at most 10 uA | 0.19 | 0.0413 | 1.69 |
 | divider trip point | 3.25 to 3.265 V | 3.2572 | 3.2572 | 3.2572 |
 | smallest dead time of a final driver | at least 0.3 ns | 0.79 | 1.13 | 0.65 |
 | driver edges from en rising to valid | none | 0 | 0 | 0 |
@@ -136,7 +132,8 @@ make check
 `signoff run signoff/vpp.toml` and, beside it on one core, `signoff run signoff/vpp_pump.toml`, both whole,
 and then the measurement tests under pytest. Above four cores the generator's configuration takes three
 quarters of them (`SIGNOFF_CORES` sets another count), since on this machine eight ngspice runs side by side
-each took 40 % more CPU time than one alone. `signoff` is a tool this project needs: it is installed on the
+each took 40 % more CPU time than one alone. The CI run of revision 461b1e5 took 1631 s and 157 CPU minutes
+on 8 cores. `signoff` is a tool this project needs: it is installed on the
 development machines and is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` runs the
 same command in a clean home and prints the pending list first.
