@@ -72,7 +72,7 @@ CI (see Crossings).
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of revision 461b1e5 (``.ci/run`` on a clean clone, 2026-12-23), at the
+The figures below come from the CI run of revision 622a2e7 (``.ci/run`` on a clean clone, 2026-12-23), at the
 three corners. Every bench that holds the pump simulates the drawn pump as extracted (capacitance only, parallel
 fingers merged) beside the other blocks' schematics; a figure marked schematic comes from a block bench without
 the pump. min and max are the extremes over the corners, with the corner that gave them. The VPP window rows
@@ -264,7 +264,7 @@ pump's locked row runs on the same netlists in a project row of the generator (t
 signoff cannot judge a bench that holds the schematic-only well cell against a drawn configuration.
 
 The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: in the CI run it read
-46.6 mV, and a run of the same bench on the same circuit at the same revision, whose extraction listed the same
+46.6 mV, and a run of the same bench on the same circuit (revision 461b1e5), whose extraction listed the same
 capacitors in another order, read 61.2 mV (the CI run of revision 63aa4aa read 61.0 mV). Mismatch samples at tt
 fall in both modes (46 to 64 mV). Both are well within the limit, and the ripple row takes its worst corner.
 
@@ -307,10 +307,10 @@ generator edge by edge, so its ramp, ripple and efficiency are measured by the s
 runs.
 
 Every parameter is fitted at the corner by the model bench in each CI run, and the bench compares the model's ramp
-with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 461b1e5 the
-model's ramp was 1.232, 3.012 and 0.729 us at tt, ss and ff against 1.256, 2.799 and 0.778 us on transistors
-(errors of -1.9, +7.6 and -6.4 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the model's decks
-read 16.8 % at ss, so the decks keep their longer sweeps.
+with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI runs of revisions 461b1e5 and
+622a2e7 the model's ramp was 1.232, 3.012 and 0.729 us at tt, ss and ff against 1.256, 2.799 and 0.778 us on
+transistors (errors of -1.9, +7.6 and -6.4 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the
+model's decks read 16.8 % at ss, so the decks keep their longer sweeps.
 
 Outside CI, ``make -j3 compare`` runs the model bench and the regulation bench at 10 uA to 2 mA on nominal devices
 at each corner, and ``python3 -m vppmodel.compare`` writes the table below and the plots. The figures come from the
@@ -412,7 +412,7 @@ after a long stop is larger (about 50 mV against 37 mV at tt and 10 uA, since vm
 first edge after run rises comes up to 27 ns late. The ripple row (at most 120 mV at 500 uA) is judged on transistors only.
 
 The model's VPP spread is its limit cycle less or plus three times the sigma of its eight detector copies. The
-table below sets it beside the 8-sample mismatch rows of the CI run of revision 461b1e5 (the worse of 10 and
+table below sets it beside the 8-sample mismatch rows of the CI run of revision 622a2e7 (the worse of 10 and
 500 uA at each corner), with the model fitted from the ``make compare`` runs of revision 8d94ec1, whose circuits
 are those of the CI run; ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
 wrote it.

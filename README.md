@@ -53,7 +53,7 @@ merged, which every bench of the generator simulates. signoff matches that netli
 
 ## Results
 
-The figures below come from the CI run of revision 461b1e5 (`.ci/run` on a clean clone, 2026-12-23). Every bench
+The figures below come from the CI run of revision 622a2e7 (`.ci/run` on a clean clone, 2026-12-23). Every bench
 that holds the pump simulates the drawn pump as extracted (capacitance only, parallel fingers merged); the other
 blocks are their schematics. The model column gives the model of `vppmodel/`, fitted by the model bench of the
 same run at each corner from its own block decks; the VCO figures of the model are its table at 0 and 3.3 V,
@@ -132,8 +132,9 @@ make check
 `signoff run signoff/vpp.toml` and, beside it on one core, `signoff run signoff/vpp_pump.toml`, both whole,
 and then the measurement tests under pytest. Above four cores the generator's configuration takes three
 quarters of them (`SIGNOFF_CORES` sets another count), since on this machine eight ngspice runs side by side
-each took 40 % more CPU time than one alone. The CI run of revision 461b1e5 took 1631 s and 157 CPU minutes
-on 8 cores. `signoff` is a tool this project needs: it is installed on the
+each took 40 % more CPU time than one alone. The CI run of revision 622a2e7 took 1765 s and 167 CPU minutes
+on 8 cores; this machine's own speed varied by up to 1.7 times over the day, and a run of revision 6e9556e,
+before the pump's configuration simulated the merged extraction, took 2118 s and 208 CPU minutes. `signoff` is a tool this project needs: it is installed on the
 development machines and is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` runs the
 same command in a clean home and prints the pending list first.
