@@ -250,10 +250,12 @@ CI still over its time with the model sweeps restored
    end, and its slow return is the likely cause, which was not traced further. Last, KLU in place of ngspice's
    default sparse solver gave the same run time. The CI run of revision 461b1e5 then passed with only stress_1v8
    open, in 1631 s and 157 CPU minutes on 8 cores; a reference run (regulation at ss and 500 uA, alone) took 57 CPU
-   seconds just before it and 40 just after, and 70 an hour earlier, so this machine's speed itself varies by up to
-   1.7 times. A second whole run of the same circuits and benches (revision 6e9556e, documents only changed) took
-   2118 s and 208 CPU minutes, while the reference run read 41 CPU seconds just after it. In that run the pump's
-   configuration took about 30 CPU minutes, since its pump bench simulated signoff's own extraction, one transistor
-   a finger (600 s a corner); it now simulates make layout's merged extraction through signoff's extracted key, as
-   the generator's benches do, and the whole configuration takes under 5 CPU minutes with the same pump current
-   (880 uA at ss).
+   seconds just before it and 40 just after, and 70 a few minutes before it, so this machine's speed itself varies
+   by up to 1.7 times. A second whole run of the same circuits and benches (revision 6e9556e, documents only
+   changed) took 2118 s and 208 CPU minutes, while the reference run read 41 CPU seconds just after it. In that run
+   the pump's configuration took about 30 CPU minutes, since its pump bench simulated signoff's own extraction, one
+   transistor a finger (600 s a corner); it now simulates make layout's merged extraction through signoff's
+   extracted key, as the generator's benches do, and the whole configuration takes under 5 CPU minutes with the
+   same pump current (880 uA at ss). The CI run of revision 622a2e7, with that change, passed with only stress_1v8
+   open in 1765 s and 167 CPU minutes on 8 cores, the reference run reading 53 CPU seconds just before it and 41
+   just after.
