@@ -282,15 +282,24 @@ set edge [expr {-$cap_x(2) + $cap_reach + 10.0}]
 set vss_rail {0 6}
 set vdd_rail {25 31}
 set phase_track(phi1p) -5
-set phase_track(phi2p) -9
-set phase_track(phi1n) -13
-set phase_track(phi2n) -17
-rect metal2 -$edge [lindex $vss_rail 0] $edge [lindex $vss_rail 1]
+set phase_track(phi2p) -11
+set phase_track(phi1n) -17
+set phase_track(phi2n) -23
 rect metal2 -$edge [lindex $vdd_rail 0] $edge [lindex $vdd_rail 1]
 foreach net {phi1p phi2p phi1n phi2n} {
     set y $phase_track($net)
     rect metal2 -$edge [expr {$y - 1}] $edge [expr {$y + 1}]
 }
+
+# grounded shields between the phase tracks, tied to the vss rail past the track ends. Without
+# them each track couples about 18 fF to its neighbours, and an edge of one phase kicked a held
+# split gate 10 mV past its rail at ff.
+set shield_x [expr {$edge + 2.0}]
+rect metal2 -$shield_x [lindex $vss_rail 0] $shield_x [lindex $vss_rail 1]
+foreach y {-8 -14 -20} {
+    rect metal2 -$shield_x [expr {$y - 0.5}] $shield_x [expr {$y + 0.5}]
+}
+pair metal2 [expr {$edge + 1.0}] -20.5 $shield_x [lindex $vss_rail 1]
 
 # final drivers, each under its own capacitor: phi1 drives d1a and d2b, phi2 drives d1b and d2a
 set driver_n_y 16.0
