@@ -38,18 +38,18 @@ C {devices/lab_pin.sym} 1340 400 0 0 {name=l14 lab=valid}
 C {devices/lab_pin.sym} 1380 430 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1380 400 0 1 {name=l16 lab=vss}
 T {series nmos} 1420 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 400 0 0 {name=MPg L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 400 0 0 {name=MPg L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 370 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1760 400 0 0 {name=l18 lab=gate_n}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l19 lab=gate}
 C {devices/lab_pin.sym} 1800 400 0 1 {name=l20 lab=vdd}
-T {small, fast stop path} 1840 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MNg L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrow, so the gate inverter switches early on a stop} 1840 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MNg L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l21 lab=gate}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l22 lab=gate_n}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l24 lab=vss}
-T {half the pmos} 2260 380 0 0 0.2 0.2 {}
+T {wide against a narrow pmos: gate falls while gate_n is still low, so the keeper pmos holds x before MPt turns off} 2260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 620 0 0 {name=MNt L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 590 0 1 {name=l25 lab=x}
 C {devices/lab_pin.sym} 80 620 0 0 {name=l26 lab=gate}
@@ -146,24 +146,24 @@ C {devices/lab_pin.sym} 1340 1280 0 0 {name=l94 lab=h1n}
 C {devices/lab_pin.sym} 1380 1310 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1380 1280 0 1 {name=l96 lab=vss}
 T {half the pmos} 1420 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1280 0 0 {name=MPp1a L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1250 0 1 {name=l97 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1280 0 0 {name=MPp1a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1250 0 1 {name=l97 lab=qp1}
 C {devices/lab_pin.sym} 1760 1280 0 0 {name=l98 lab=a1}
-C {devices/lab_pin.sym} 1800 1310 0 1 {name=l99 lab=qp1}
+C {devices/lab_pin.sym} 1800 1310 0 1 {name=l99 lab=b1p}
 C {devices/lab_pin.sym} 1800 1280 0 1 {name=l100 lab=vdd}
-T {or with phiXn: phiXp falls after phiXn} 1840 1260 0 0 0.2 0.2 {}
+T {or with phiXn: phiXp falls after phiXn; a next to the output, narrow, so its edge lifts the output less} 1840 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1280 0 0 {name=MPp1b L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1250 0 1 {name=l101 lab=qp1}
+C {devices/lab_pin.sym} 2220 1250 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 2180 1280 0 0 {name=l102 lab=k1n}
-C {devices/lab_pin.sym} 2220 1310 0 1 {name=l103 lab=b1p}
+C {devices/lab_pin.sym} 2220 1310 0 1 {name=l103 lab=qp1}
 C {devices/lab_pin.sym} 2220 1280 0 1 {name=l104 lab=vdd}
-T {series pmos, wide} 2260 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MNp1a L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {late input k at vdd: the output's fall no longer drags k below vss; MNq1 or MNq2 holds the stack node while k is high} 2260 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MNp1a L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1470 0 1 {name=l105 lab=b1p}
 C {devices/lab_pin.sym} 80 1500 0 0 {name=l106 lab=a1}
 C {devices/lab_pin.sym} 120 1530 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 120 1500 0 1 {name=l108 lab=vss}
-T {parallel nmos, narrow} 160 1480 0 0 0.2 0.2 {}
+T {parallel nmos, 1.5 um: pulls b1p down before the edge of a1 lifts it} 160 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1500 0 0 {name=MNp1b L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1470 0 1 {name=l109 lab=b1p}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=l110 lab=k1n}
@@ -188,12 +188,12 @@ C {devices/lab_pin.sym} 1760 1500 0 0 {name=l122 lab=c1p}
 C {devices/lab_pin.sym} 1800 1530 0 1 {name=l123 lab=e1p}
 C {devices/lab_pin.sym} 1800 1500 0 1 {name=l124 lab=vdd}
 T {taper x4} 1840 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1500 0 0 {name=MNp12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1500 0 0 {name=MNp12 L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1470 0 1 {name=l125 lab=e1p}
 C {devices/lab_pin.sym} 2180 1500 0 0 {name=l126 lab=c1p}
 C {devices/lab_pin.sym} 2220 1530 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 2220 1500 0 1 {name=l128 lab=vss}
-T {half the pmos} 2260 1480 0 0 0.2 0.2 {}
+T {weak: e1p falls slowly, so phi1p rises slowly and the pump pmos turns off while it still carries its own gate charge to vdd} 2260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1720 0 0 {name=MPp13 L=0.15 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1690 0 1 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 80 1720 0 0 {name=l130 lab=e1p}
@@ -242,18 +242,18 @@ C {devices/lab_pin.sym} 2180 1940 0 0 {name=l158 lab=k1p}
 C {devices/lab_pin.sym} 2220 1970 0 1 {name=l159 lab=b1n}
 C {devices/lab_pin.sym} 2220 1940 0 1 {name=l160 lab=vdd}
 T {parallel pmos} 2260 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2160 0 0 {name=MNn1a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2130 0 1 {name=l161 lab=rn1}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2160 0 0 {name=MNn1a L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2130 0 1 {name=l161 lab=b1n}
 C {devices/lab_pin.sym} 80 2160 0 0 {name=l162 lab=a1}
-C {devices/lab_pin.sym} 120 2190 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 120 2190 0 1 {name=l163 lab=rn1}
 C {devices/lab_pin.sym} 120 2160 0 1 {name=l164 lab=vss}
-T {a1 at vss, so rn1 never floats below ground} 160 2140 0 0 0.2 0.2 {}
+T {a1 next to the output, narrow: the late input k1p sits at vss, so the output's rise no longer lifts k1p through the stack} 160 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2160 0 0 {name=MNn1b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 2130 0 1 {name=l165 lab=b1n}
+C {devices/lab_pin.sym} 540 2130 0 1 {name=l165 lab=rn1}
 C {devices/lab_pin.sym} 500 2160 0 0 {name=l166 lab=k1p}
-C {devices/lab_pin.sym} 540 2190 0 1 {name=l167 lab=rn1}
+C {devices/lab_pin.sym} 540 2190 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 540 2160 0 1 {name=l168 lab=vss}
-T {late input next to the output} 580 2140 0 0 0.2 0.2 {}
+T {late input at vss; MPr1 or MPr2 holds the stack node while it is off} 580 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 2160 0 0 {name=MPn11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2130 0 1 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 920 2160 0 0 {name=l170 lab=b1n}
@@ -314,24 +314,24 @@ C {devices/lab_pin.sym} 1340 2600 0 0 {name=l206 lab=h2n}
 C {devices/lab_pin.sym} 1380 2630 0 1 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 1380 2600 0 1 {name=l208 lab=vss}
 T {half the pmos} 1420 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 2600 0 0 {name=MPp2a L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2570 0 1 {name=l209 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 2600 0 0 {name=MPp2a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 2570 0 1 {name=l209 lab=qp2}
 C {devices/lab_pin.sym} 1760 2600 0 0 {name=l210 lab=a2}
-C {devices/lab_pin.sym} 1800 2630 0 1 {name=l211 lab=qp2}
+C {devices/lab_pin.sym} 1800 2630 0 1 {name=l211 lab=b2p}
 C {devices/lab_pin.sym} 1800 2600 0 1 {name=l212 lab=vdd}
-T {or with phiXn: phiXp falls after phiXn} 1840 2580 0 0 0.2 0.2 {}
+T {or with phiXn: phiXp falls after phiXn; a next to the output, narrow, so its edge lifts the output less} 1840 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 2600 0 0 {name=MPp2b L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 2570 0 1 {name=l213 lab=qp2}
+C {devices/lab_pin.sym} 2220 2570 0 1 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 2180 2600 0 0 {name=l214 lab=k2n}
-C {devices/lab_pin.sym} 2220 2630 0 1 {name=l215 lab=b2p}
+C {devices/lab_pin.sym} 2220 2630 0 1 {name=l215 lab=qp2}
 C {devices/lab_pin.sym} 2220 2600 0 1 {name=l216 lab=vdd}
-T {series pmos, wide} 2260 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2820 0 0 {name=MNp2a L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {late input k at vdd: the output's fall no longer drags k below vss; MNq1 or MNq2 holds the stack node while k is high} 2260 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2820 0 0 {name=MNp2a L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2790 0 1 {name=l217 lab=b2p}
 C {devices/lab_pin.sym} 80 2820 0 0 {name=l218 lab=a2}
 C {devices/lab_pin.sym} 120 2850 0 1 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 120 2820 0 1 {name=l220 lab=vss}
-T {parallel nmos, narrow} 160 2800 0 0 0.2 0.2 {}
+T {parallel nmos, 1.5 um: pulls b2p down before the edge of a2 lifts it} 160 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2820 0 0 {name=MNp2b L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2790 0 1 {name=l221 lab=b2p}
 C {devices/lab_pin.sym} 500 2820 0 0 {name=l222 lab=k2n}
@@ -356,12 +356,12 @@ C {devices/lab_pin.sym} 1760 2820 0 0 {name=l234 lab=c2p}
 C {devices/lab_pin.sym} 1800 2850 0 1 {name=l235 lab=e2p}
 C {devices/lab_pin.sym} 1800 2820 0 1 {name=l236 lab=vdd}
 T {taper x4} 1840 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 2820 0 0 {name=MNp22 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2820 0 0 {name=MNp22 L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 2790 0 1 {name=l237 lab=e2p}
 C {devices/lab_pin.sym} 2180 2820 0 0 {name=l238 lab=c2p}
 C {devices/lab_pin.sym} 2220 2850 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2220 2820 0 1 {name=l240 lab=vss}
-T {half the pmos} 2260 2800 0 0 0.2 0.2 {}
+T {weak: e2p falls slowly, so phi2p rises slowly and the pump pmos turns off while it still carries its own gate charge to vdd} 2260 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 3040 0 0 {name=MPp23 L=0.15 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 3010 0 1 {name=l241 lab=vdd}
 C {devices/lab_pin.sym} 80 3040 0 0 {name=l242 lab=e2p}
@@ -410,18 +410,18 @@ C {devices/lab_pin.sym} 2180 3260 0 0 {name=l270 lab=k2p}
 C {devices/lab_pin.sym} 2220 3290 0 1 {name=l271 lab=b2n}
 C {devices/lab_pin.sym} 2220 3260 0 1 {name=l272 lab=vdd}
 T {parallel pmos} 2260 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3480 0 0 {name=MNn2a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3450 0 1 {name=l273 lab=rn2}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3480 0 0 {name=MNn2a L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 3450 0 1 {name=l273 lab=b2n}
 C {devices/lab_pin.sym} 80 3480 0 0 {name=l274 lab=a2}
-C {devices/lab_pin.sym} 120 3510 0 1 {name=l275 lab=vss}
+C {devices/lab_pin.sym} 120 3510 0 1 {name=l275 lab=rn2}
 C {devices/lab_pin.sym} 120 3480 0 1 {name=l276 lab=vss}
-T {a2 at vss, so rn2 never floats below ground} 160 3460 0 0 0.2 0.2 {}
+T {a2 next to the output, narrow: the late input k2p sits at vss, so the output's rise no longer lifts k2p through the stack} 160 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3480 0 0 {name=MNn2b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 3450 0 1 {name=l277 lab=b2n}
+C {devices/lab_pin.sym} 540 3450 0 1 {name=l277 lab=rn2}
 C {devices/lab_pin.sym} 500 3480 0 0 {name=l278 lab=k2p}
-C {devices/lab_pin.sym} 540 3510 0 1 {name=l279 lab=rn2}
+C {devices/lab_pin.sym} 540 3510 0 1 {name=l279 lab=vss}
 C {devices/lab_pin.sym} 540 3480 0 1 {name=l280 lab=vss}
-T {late input next to the output} 580 3460 0 0 0.2 0.2 {}
+T {late input at vss; MPr1 or MPr2 holds the stack node while it is off} 580 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 3480 0 0 {name=MPn21 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 3450 0 1 {name=l281 lab=vdd}
 C {devices/lab_pin.sym} 920 3480 0 0 {name=l282 lab=b2n}
@@ -522,74 +522,106 @@ C {devices/lab_pin.sym} 1380 4330 0 1 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 1380 4390 0 1 {name=l343 lab=vss}
 C {devices/lab_pin.sym} 1380 4360 0 1 {name=l344 lab=vss}
 T {holds k2p high against the stack it gates} 1420 4340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 840 0 0 {name=Chold model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 840 0 0 {name=Chold model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 810 0 0 {name=l2018 lab=hold}
 C {devices/lab_pin.sym} 2200 870 0 0 {name=l2019 lab=vss}
-T {5 fF: the fast y edge would couple hold past the rails} 2240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 620 0 0 {name=Cgate model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+T {18 fF (was 5 fF): the fast y edge would couple hold past the rails} 2240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 620 0 0 {name=Cgate model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 590 0 0 {name=l2020 lab=gate}
 C {devices/lab_pin.sym} 1360 650 0 0 {name=l2021 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 620 0 0 {name=Cgaten model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 620 0 0 {name=Cgaten model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 590 0 0 {name=l2022 lab=gate_n}
 C {devices/lab_pin.sym} 2200 650 0 0 {name=l2023 lab=vss}
-T {10 fF each on gate and gate_n: x moving under the latch gates kicks them past the rails} 1400 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1060 0 0 {name=Ca1 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+T {40 fF each on gate and gate_n (was 10 fF): x moving under the latch gates kicks them past the rails, and the slower gate_n edge lets the keeper take x on a stop} 1400 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1060 0 0 {name=Ca1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1030 0 0 {name=l2024 lab=a1}
 C {devices/lab_pin.sym} 1780 1090 0 0 {name=l2025 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1030 0 0 {name=l2026 lab=a2}
 C {devices/lab_pin.sym} 2200 1090 0 0 {name=l2027 lab=vss}
-T {5 fF each on a1 and a2, equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
-T {4.5 fF on each gate output of the dead-time logic: a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4660 0 0 {name=Cstb1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+T {32 fF each on a1 and a2 (was 5 fF), equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
+T {18 fF (was 4.5 fF), 32 fF on b1p, b1n, b2p, b2n, e1p and e2p, on each gate output of the dead-time logic: a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4660 0 0 {name=Cstb1p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 4630 0 0 {name=l3000 lab=b1p}
 C {devices/lab_pin.sym} 100 4690 0 0 {name=l3001 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4660 0 0 {name=Cstb1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4660 0 0 {name=Cstb1n model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 4630 0 0 {name=l3002 lab=b1n}
 C {devices/lab_pin.sym} 400 4690 0 0 {name=l3003 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4660 0 0 {name=Cstc1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4660 0 0 {name=Cstc1p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 4630 0 0 {name=l3004 lab=c1p}
 C {devices/lab_pin.sym} 700 4690 0 0 {name=l3005 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4660 0 0 {name=Cstc1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4660 0 0 {name=Cstc1n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 4630 0 0 {name=l3006 lab=c1n}
 C {devices/lab_pin.sym} 1000 4690 0 0 {name=l3007 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 4660 0 0 {name=Cste1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 4660 0 0 {name=Cste1p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 4630 0 0 {name=l3008 lab=e1p}
 C {devices/lab_pin.sym} 1300 4690 0 0 {name=l3009 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4660 0 0 {name=Cste1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4660 0 0 {name=Cste1n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 4630 0 0 {name=l3010 lab=e1n}
 C {devices/lab_pin.sym} 1600 4690 0 0 {name=l3011 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4660 0 0 {name=Cstk1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4660 0 0 {name=Cstk1p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 4630 0 0 {name=l3012 lab=k1p}
 C {devices/lab_pin.sym} 1900 4690 0 0 {name=l3013 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4660 0 0 {name=Cstk1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4660 0 0 {name=Cstk1n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 4630 0 0 {name=l3014 lab=k1n}
 C {devices/lab_pin.sym} 2200 4690 0 0 {name=l3015 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4880 0 0 {name=Cstb2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4880 0 0 {name=Cstb2p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 4850 0 0 {name=l3016 lab=b2p}
 C {devices/lab_pin.sym} 100 4910 0 0 {name=l3017 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4880 0 0 {name=Cstb2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4880 0 0 {name=Cstb2n model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 4850 0 0 {name=l3018 lab=b2n}
 C {devices/lab_pin.sym} 400 4910 0 0 {name=l3019 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4880 0 0 {name=Cstc2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4880 0 0 {name=Cstc2p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 4850 0 0 {name=l3020 lab=c2p}
 C {devices/lab_pin.sym} 700 4910 0 0 {name=l3021 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4880 0 0 {name=Cstc2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4880 0 0 {name=Cstc2n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 4850 0 0 {name=l3022 lab=c2n}
 C {devices/lab_pin.sym} 1000 4910 0 0 {name=l3023 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 4880 0 0 {name=Cste2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 4880 0 0 {name=Cste2p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 4850 0 0 {name=l3024 lab=e2p}
 C {devices/lab_pin.sym} 1300 4910 0 0 {name=l3025 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4880 0 0 {name=Cste2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4880 0 0 {name=Cste2n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 4850 0 0 {name=l3026 lab=e2n}
 C {devices/lab_pin.sym} 1600 4910 0 0 {name=l3027 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4880 0 0 {name=Cstk2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4880 0 0 {name=Cstk2p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 4850 0 0 {name=l3028 lab=k2p}
 C {devices/lab_pin.sym} 1900 4910 0 0 {name=l3029 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4880 0 0 {name=Cstk2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4880 0 0 {name=Cstk2n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 4850 0 0 {name=l3030 lab=k2n}
 C {devices/lab_pin.sym} 2200 4910 0 0 {name=l3031 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 840 0 0 {name=Cx model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 840 0 0 {name=Cx model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 810 0 0 {name=l3032 lab=x}
 C {devices/lab_pin.sym} 2500 870 0 0 {name=l3033 lab=vss}
-T {10 fF on x: the latch's pass gates closing on a stop kicked x 57 mV past vdd at ff} 2540 820 0 0 0.2 0.2 {}
+T {40 fF on x (was 10 fF): the latch's pass gates closing on a stop kicked x 57 mV, then 33 mV, past vdd at ff} 2540 820 0 0 0.2 0.2 {}
+T {stack holders: with the late input k at the rail, the inner node of each stack floats while k is off; a minimum device holds it at the other rail: on k1n or k2n for qp1 and qp2, on c1n or c2n for rn1 and rn2, which lets go only once the output has fallen (a holder on k1p lifted rn1 20 mV past vdd as it turned off)} 100 5000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 5120 0 0 {name=MNq1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 5090 0 1 {name=l3100 lab=qp1}
+C {devices/lab_pin.sym} 80 5120 0 0 {name=l3101 lab=k1n}
+C {devices/lab_pin.sym} 120 5150 0 1 {name=l3102 lab=vss}
+C {devices/lab_pin.sym} 120 5120 0 1 {name=l3103 lab=vss}
+T {qp1 to vss while k1n is high} 160 5100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 5120 0 0 {name=MNq2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 5090 0 1 {name=l3104 lab=qp2}
+C {devices/lab_pin.sym} 920 5120 0 0 {name=l3105 lab=k2n}
+C {devices/lab_pin.sym} 960 5150 0 1 {name=l3106 lab=vss}
+C {devices/lab_pin.sym} 960 5120 0 1 {name=l3107 lab=vss}
+T {qp2 to vss while k2n is high} 1000 5100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 5120 0 0 {name=MPr1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 5090 0 1 {name=l3108 lab=vdd}
+C {devices/lab_pin.sym} 1760 5120 0 0 {name=l3109 lab=c1n}
+C {devices/lab_pin.sym} 1800 5150 0 1 {name=l3110 lab=rn1}
+C {devices/lab_pin.sym} 1800 5120 0 1 {name=l3111 lab=vdd}
+T {rn1 to vdd while b1n is high, gated by c1n so it lets go only once b1n has fallen} 1840 5100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 5340 0 0 {name=MPr2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 5310 0 1 {name=l3112 lab=vdd}
+C {devices/lab_pin.sym} 80 5340 0 0 {name=l3113 lab=c2n}
+C {devices/lab_pin.sym} 120 5370 0 1 {name=l3114 lab=rn2}
+C {devices/lab_pin.sym} 120 5340 0 1 {name=l3115 lab=vdd}
+T {rn2 to vdd while b2n is high, gated by c2n so it lets go only once b2n has fallen} 160 5320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 5340 0 0 {name=Crn1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 5310 0 0 {name=l3120 lab=rn1}
+C {devices/lab_pin.sym} 940 5370 0 0 {name=l3121 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 5340 0 0 {name=Crn2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 5310 0 0 {name=l3122 lab=rn2}
+C {devices/lab_pin.sym} 1240 5370 0 0 {name=l3123 lab=vss}
+T {4.5 fF on rn1 and rn2: the holder turning off as kXp rises lifted them 20 mV past vdd at ff} 1300 5320 0 0 0.2 0.2 {}
