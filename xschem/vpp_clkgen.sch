@@ -540,7 +540,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} 2200 1030 0 0 {name=l2026 lab=a2}
 C {devices/lab_pin.sym} 2200 1090 0 0 {name=l2027 lab=vss}
 T {32 fF each on a1 and a2 (was 5 fF), equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
-T {18 fF (was 4.5 fF), 32 fF on b1p, b1n, b2p, b2n, e1p and e2p, on each gate output of the dead-time logic: a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
+T {18 fF (was 4.5 fF; 32 fF on b1p, b1n, b2p, b2n, e1p and e2p, 4.5 fF kept on the k nodes, whose own MOS load sets the dead time) on each gate output of the dead-time logic: a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4660 0 0 {name=Cstb1p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 4630 0 0 {name=l3000 lab=b1p}
 C {devices/lab_pin.sym} 100 4690 0 0 {name=l3001 lab=vss}
@@ -559,10 +559,10 @@ C {devices/lab_pin.sym} 1300 4690 0 0 {name=l3009 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4660 0 0 {name=Cste1n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 4630 0 0 {name=l3010 lab=e1n}
 C {devices/lab_pin.sym} 1600 4690 0 0 {name=l3011 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4660 0 0 {name=Cstk1p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4660 0 0 {name=Cstk1p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 4630 0 0 {name=l3012 lab=k1p}
 C {devices/lab_pin.sym} 1900 4690 0 0 {name=l3013 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4660 0 0 {name=Cstk1n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4660 0 0 {name=Cstk1n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 4630 0 0 {name=l3014 lab=k1n}
 C {devices/lab_pin.sym} 2200 4690 0 0 {name=l3015 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4880 0 0 {name=Cstb2p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
@@ -583,10 +583,10 @@ C {devices/lab_pin.sym} 1300 4910 0 0 {name=l3025 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4880 0 0 {name=Cste2n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 4850 0 0 {name=l3026 lab=e2n}
 C {devices/lab_pin.sym} 1600 4910 0 0 {name=l3027 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4880 0 0 {name=Cstk2p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 4880 0 0 {name=Cstk2p model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 4850 0 0 {name=l3028 lab=k2p}
 C {devices/lab_pin.sym} 1900 4910 0 0 {name=l3029 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4880 0 0 {name=Cstk2n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4880 0 0 {name=Cstk2n model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 4850 0 0 {name=l3030 lab=k2n}
 C {devices/lab_pin.sym} 2200 4910 0 0 {name=l3031 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 840 0 0 {name=Cx model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
