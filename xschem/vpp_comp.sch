@@ -237,8 +237,9 @@ C {devices/lab_pin.sym} 420 1420 0 1 {name=l159 lab=q}
 C {devices/lab_pin.sym} 380 1450 0 0 {name=l160 lab=enb}
 C {devices/lab_pin.sym} 420 1480 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 420 1450 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1450 0 0 {name=MNrqb L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1450 0 0 {name=MNrqb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1420 0 1 {name=l163 lab=q}
+T {twice the NOR size, holds q low while qb falls} 740 1390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 680 1450 0 0 {name=l164 lab=qb}
 C {devices/lab_pin.sym} 720 1480 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 720 1450 0 1 {name=l166 lab=vss}
@@ -247,8 +248,9 @@ C {devices/lab_pin.sym} 1020 1420 0 1 {name=l167 lab=vdd}
 C {devices/lab_pin.sym} 980 1450 0 0 {name=l168 lab=above}
 C {devices/lab_pin.sym} 1020 1480 0 1 {name=l169 lab=rqbm}
 C {devices/lab_pin.sym} 1020 1450 0 1 {name=l170 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1450 0 0 {name=MPrqbb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1450 0 0 {name=MPrqbb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1420 0 1 {name=l171 lab=rqbm}
+T {minimum: its gate carries the falling qb into q at the set} 1340 1390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 1450 0 0 {name=l172 lab=q}
 C {devices/lab_pin.sym} 1320 1480 0 1 {name=l173 lab=qb}
 C {devices/lab_pin.sym} 1320 1450 0 1 {name=l174 lab=vdd}
@@ -299,12 +301,12 @@ C {devices/lab_pin.sym} 1580 1700 0 0 {name=l2001 lab=valid}
 C {devices/lab_pin.sym} 1620 1730 0 1 {name=l2002 lab=vss}
 C {devices/lab_pin.sym} 1620 1700 0 1 {name=l2003 lab=vss}
 T {in series with MNrqba} 1660 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1700 0 0 {name=MPrqbv L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1700 0 0 {name=MPrqbv L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1670 0 1 {name=l2004 lab=vdd}
 C {devices/lab_pin.sym} 1880 1700 0 0 {name=l2005 lab=valid}
 C {devices/lab_pin.sym} 1920 1730 0 1 {name=l2006 lab=rqbm}
 C {devices/lab_pin.sym} 1920 1700 0 1 {name=l2007 lab=vdd}
-T {parallel to MPrqba} 1960 1680 0 0 0.2 0.2 {}
+T {parallel to MPrqba, minimum so the valid edge moves rqbm little} 1960 1680 0 0 0.2 0.2 {}
 T {valid: a fixed settle time after the bias starts, sized at ss, or at once with VPP far below target} 400 2140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2250 0 0 {name=MPtpre L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2220 0 1 {name=l2008 lab=vdd}
@@ -393,7 +395,7 @@ C {sky130_fd_pr/res_high_po.sym} 2500 310 0 0 {name=Rtf W=0.35 L=1000 model=res_
 C {devices/lab_pin.sym} 2500 280 0 1 {name=l2062 lab=ibias}
 C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
 C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
-T {1M with the tail gates: the tails start over about 30 ns, so channel charge drawn from ob cannot lift it past vdd} 2540 290 0 0 0.2 0.2 {}
+T {1M with the tail gates: the tails start over about 30 ns} 2540 290 0 0 0.2 0.2 {}
 T {power-up: enable edges and their dummies} 400 2890 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2970 0 0 {name=l2065 lab=enb}
@@ -407,10 +409,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1700 0 0 {name=Crdy model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2200 1670 0 0 {name=l2069 lab=ready}
 C {devices/lab_pin.sym} 2200 1730 0 0 {name=l2070 lab=vss}
 T {10 fF on ready: the output edge stays within the rails on a light load} 2240 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Crqbm model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 1670 0 0 {name=l2071 lab=rqbm}
-C {devices/lab_pin.sym} 2500 1730 0 0 {name=l2072 lab=vss}
-T {10 fF: rqbm floats once the latch is set} 2540 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1700 0 0 {name=MPrqbk L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1670 0 1 {name=l2071 lab=vdd}
+C {devices/lab_pin.sym} 2480 1700 0 0 {name=l2072 lab=qb}
+C {devices/lab_pin.sym} 2520 1730 0 1 {name=l2095 lab=rqbm}
+C {devices/lab_pin.sym} 2520 1700 0 1 {name=l2096 lab=vdd}
+T {holds rqbm at vdd once the latch is set, so the above edge cannot lift it past vdd} 2540 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2500 0 0 {name=Cvalidb model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2470 0 0 {name=l2073 lab=validb}
 C {devices/lab_pin.sym} 1300 2530 0 0 {name=l2074 lab=vss}
@@ -446,3 +450,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=Cbelow model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 2800 1170 0 0 {name=l2093 lab=below}
 C {devices/lab_pin.sym} 2800 1230 0 0 {name=l2094 lab=vss}
 T {5 fF: above switches fast and below drives one small gate} 2840 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2500 0 0 {name=Mtleak L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2470 0 1 {name=l2105 lab=tail}
+C {devices/lab_pin.sym} 2180 2500 0 0 {name=l2106 lab=tail}
+C {devices/lab_pin.sym} 2220 2530 0 1 {name=l2107 lab=vss}
+C {devices/lab_pin.sym} 2220 2500 0 1 {name=l2108 lab=vss}
+T {long diode, holds the tail near the turn-on of M2 with en low. A tail left floating near 1 V pulled charge out of ob past vdd as it fell at en rising} 2260 2480 0 0 0.2 0.2 {}
