@@ -13,13 +13,13 @@ C {devices/ipin.sym} 0 240 0 0 {name=p6 lab=ibias}
 C {devices/opin.sym} 200 280 0 0 {name=p7 lab=run}
 C {devices/opin.sym} 200 320 0 0 {name=p8 lab=ready}
 C {devices/opin.sym} 200 360 0 0 {name=p9 lab=valid}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPen1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vdd}
 T {enable buffer} 440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l7 lab=vss}
@@ -206,7 +206,8 @@ C {devices/lab_pin.sym} 980 1200 0 0 {name=l136 lab=above}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l137 lab=runm}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l138 lab=vdd}
 T {drives the ring NAND and the clkgen latch} 1040 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MPrunb L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 1: half the channel charge that run falling pulls out of enb} 1340 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MPrunb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1170 0 1 {name=l139 lab=runm}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=l140 lab=enb}
 C {devices/lab_pin.sym} 1320 1230 0 1 {name=l141 lab=run}
@@ -324,12 +325,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1000 2220 0 0 {name=l2016 lab=tcap}
 C {devices/lab_pin.sym} 1000 2280 0 0 {name=l2017 lab=vss}
 T {200 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2220 0 1 {name=l2018 lab=vdd}
 C {devices/lab_pin.sym} 1280 2250 0 0 {name=l2019 lab=tcap}
 C {devices/lab_pin.sym} 1320 2280 0 1 {name=l2020 lab=tq}
 C {devices/lab_pin.sym} 1320 2250 0 1 {name=l2021 lab=vdd}
-T {slow ramp in} 1360 2230 0 0 0.2 0.2 {}
+T {slow ramp in. L 0.5: a slow tq edge leaves validb within the rails on the short path} 1360 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2250 0 0 {name=MNv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2220 0 1 {name=l2022 lab=tq}
 C {devices/lab_pin.sym} 1580 2250 0 0 {name=l2023 lab=tcap}
@@ -397,10 +398,10 @@ C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
 C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
 T {1M with the tail gates: the tails start over about 30 ns} 2540 290 0 0 0.2 0.2 {}
 T {power-up: enable edges and their dummies} 400 2890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2970 0 0 {name=l2065 lab=enb}
 C {devices/lab_pin.sym} 400 3030 0 0 {name=l2066 lab=vss}
-T {40 fF: slows the enable edges on the power-down switches and holds enb as run falls} 440 2980 0 0 0.2 0.2 {}
+T {120 fF, with MPen1 and MNen1 at W 2. MNen1 holds enb as run falls, and the enb edge stays slow enough for the holders on d2, far and run to let go without a dip} 440 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3000 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2970 0 0 {name=l2067 lab=enp}
 C {devices/lab_pin.sym} 700 3030 0 0 {name=l2068 lab=vss}
@@ -425,22 +426,22 @@ C {devices/lab_pin.sym} 2800 1730 0 0 {name=l2076 lab=vss}
 T {5 fF: q rising would push qb below vss} 2840 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=MDd2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3030 0 1 {name=l2077 lab=d2}
-C {devices/lab_pin.sym} 980 3000 0 0 {name=l2078 lab=enp}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l2078 lab=enp_early}
 C {devices/lab_pin.sym} 1020 2970 0 1 {name=l2079 lab=d2}
 C {devices/lab_pin.sym} 1020 3000 0 1 {name=l2080 lab=vss}
-T {dummy, shorted: cancels the enb edge of Md2off on d2} 1060 3030 0 0 0.2 0.2 {}
+T {dummy, shorted: cancels the release of Md2off on d2} 1060 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 3000 0 0 {name=MDo2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 3030 0 1 {name=l2081 lab=o2}
 C {devices/lab_pin.sym} 1280 3000 0 0 {name=l2082 lab=enb}
 C {devices/lab_pin.sym} 1320 2970 0 1 {name=l2083 lab=o2}
 C {devices/lab_pin.sym} 1320 3000 0 1 {name=l2084 lab=vdd}
-T {dummy, shorted: cancels the enp edge of Mo2off on o2} 1360 3030 0 0 0.2 0.2 {}
+T {dummy, shorted: pulls o2 down ahead of the enp edge of Mo2off} 1360 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MDpa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 3030 0 1 {name=l2085 lab=pa}
 C {devices/lab_pin.sym} 1580 3000 0 0 {name=l2086 lab=enb}
 C {devices/lab_pin.sym} 1620 2970 0 1 {name=l2087 lab=pa}
 C {devices/lab_pin.sym} 1620 3000 0 1 {name=l2088 lab=vdd}
-T {dummies, shorted: cancel the enp edges of Mpaoff and Mpboff} 1660 3030 0 0 0.2 0.2 {}
+T {dummies, shorted: pull pa and pb down ahead of the enp edges of Mpaoff and Mpboff} 1660 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 3000 0 0 {name=MDpb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3030 0 1 {name=l2089 lab=pb}
 C {devices/lab_pin.sym} 1880 3000 0 0 {name=l2090 lab=enb}
@@ -456,3 +457,64 @@ C {devices/lab_pin.sym} 2180 2500 0 0 {name=l2106 lab=tail}
 C {devices/lab_pin.sym} 2220 2530 0 1 {name=l2107 lab=vss}
 C {devices/lab_pin.sym} 2220 2500 0 1 {name=l2108 lab=vss}
 T {long diode, holds the tail near the turn-on of M2 with en low. A tail left floating near 1 V pulled charge out of ob past vdd as it fell at en rising} 2260 2480 0 0 0.2 0.2 {}
+T {dummy gate drivers, timed to the release of each holder} 400 3140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3250 0 0 {name=MPenl L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3220 0 1 {name=l2109 lab=vdd}
+C {devices/lab_pin.sym} 380 3250 0 0 {name=l2110 lab=enp}
+C {devices/lab_pin.sym} 420 3280 0 1 {name=l2111 lab=enb_late}
+C {devices/lab_pin.sym} 420 3250 0 1 {name=l2112 lab=vdd}
+T {enb_late falls as enp nears the release of the p holders} 460 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3250 0 0 {name=MNenl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 3220 0 1 {name=l2113 lab=enb_late}
+C {devices/lab_pin.sym} 680 3250 0 0 {name=l2114 lab=enp}
+C {devices/lab_pin.sym} 720 3280 0 1 {name=l2115 lab=vss}
+C {devices/lab_pin.sym} 720 3250 0 1 {name=l2116 lab=vss}
+T {lvt: on before MPenl lets go at ss and cold, so enb_late never floats} 760 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3250 0 0 {name=MPene L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3220 0 1 {name=l2117 lab=vdd}
+C {devices/lab_pin.sym} 980 3250 0 0 {name=l2118 lab=enb}
+C {devices/lab_pin.sym} 1020 3280 0 1 {name=l2119 lab=enp_early}
+C {devices/lab_pin.sym} 1020 3250 0 1 {name=l2120 lab=vdd}
+T {light load: enp_early rises as enb nears the release of the n holders, ahead of enp} 1060 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 3250 0 0 {name=MNene L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3220 0 1 {name=l2121 lab=enp_early}
+C {devices/lab_pin.sym} 1280 3250 0 0 {name=l2122 lab=enb}
+C {devices/lab_pin.sym} 1320 3280 0 1 {name=l2123 lab=vss}
+C {devices/lab_pin.sym} 1320 3250 0 1 {name=l2124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3250 0 0 {name=MDfar L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3280 0 1 {name=l2125 lab=far}
+C {devices/lab_pin.sym} 1580 3250 0 0 {name=l2126 lab=enp_early}
+C {devices/lab_pin.sym} 1620 3220 0 1 {name=l2127 lab=far}
+C {devices/lab_pin.sym} 1620 3250 0 1 {name=l2128 lab=vss}
+T {dummy, shorted: cancels the enb edge of MNfen on far} 1660 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 3250 0 0 {name=MDo2l L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3280 0 1 {name=l2129 lab=o2}
+C {devices/lab_pin.sym} 1880 3250 0 0 {name=l2130 lab=enb_late}
+C {devices/lab_pin.sym} 1920 3220 0 1 {name=l2131 lab=o2}
+C {devices/lab_pin.sym} 1920 3250 0 1 {name=l2132 lab=vss}
+T {late dummies, n type and shorted: overlap only, they cancel the release of Mo2off, Mpaoff and Mpboff} 1960 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3250 0 0 {name=MDpal L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 3280 0 1 {name=l2133 lab=pa}
+C {devices/lab_pin.sym} 2180 3250 0 0 {name=l2134 lab=enb_late}
+C {devices/lab_pin.sym} 2220 3220 0 1 {name=l2135 lab=pa}
+C {devices/lab_pin.sym} 2220 3250 0 1 {name=l2136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3250 0 0 {name=MDpbl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 3280 0 1 {name=l2137 lab=pb}
+C {devices/lab_pin.sym} 2480 3250 0 0 {name=l2138 lab=enb_late}
+C {devices/lab_pin.sym} 2520 3220 0 1 {name=l2139 lab=pb}
+C {devices/lab_pin.sym} 2520 3250 0 1 {name=l2140 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3250 0 0 {name=Cenl model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 3220 0 0 {name=l2141 lab=enb_late}
+C {devices/lab_pin.sym} 2800 3280 0 0 {name=l2142 lab=vss}
+T {20 fF: enb_late stays within the rails as enp rises} 2840 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=MDd2e L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3530 0 1 {name=l2143 lab=d2}
+C {devices/lab_pin.sym} 980 3500 0 0 {name=l2144 lab=en}
+C {devices/lab_pin.sym} 1020 3470 0 1 {name=l2145 lab=d2}
+C {devices/lab_pin.sym} 1020 3500 0 1 {name=l2146 lab=vss}
+T {dummies on en, shorted: cancel the charge that enb pulls out of d2 and far while Md2off and MNfen still conduct} 1060 3530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3500 0 0 {name=MDfare L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3530 0 1 {name=l2147 lab=far}
+C {devices/lab_pin.sym} 1580 3500 0 0 {name=l2148 lab=en}
+C {devices/lab_pin.sym} 1620 3470 0 1 {name=l2149 lab=far}
+C {devices/lab_pin.sym} 1620 3500 0 1 {name=l2150 lab=vss}
