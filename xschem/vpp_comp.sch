@@ -13,13 +13,13 @@ C {devices/ipin.sym} 0 240 0 0 {name=p6 lab=ibias}
 C {devices/opin.sym} 200 280 0 0 {name=p7 lab=run}
 C {devices/opin.sym} 200 320 0 0 {name=p8 lab=ready}
 C {devices/opin.sym} 200 360 0 0 {name=p9 lab=valid}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPen1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=vdd}
 T {enable buffer} 440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNen1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l7 lab=vss}
@@ -398,10 +398,10 @@ C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
 C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
 T {1M with the tail gates: the tails start over about 30 ns} 2540 290 0 0 0.2 0.2 {}
 T {power-up: enable edges and their dummies} 400 2890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2970 0 0 {name=l2065 lab=enb}
 C {devices/lab_pin.sym} 400 3030 0 0 {name=l2066 lab=vss}
-T {120 fF, with MPen1 and MNen1 at W 2. MNen1 holds enb as run falls, and the enb edge stays slow enough for the holders on d2, far and run to let go without a dip} 440 2980 0 0 0.2 0.2 {}
+T {80 fF: the enb edge stays slow enough for the holders on d2, far and run to let go without a dip. en itself is shared with the bias and vcoctl, so its load is kept} 440 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3000 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2970 0 0 {name=l2067 lab=enp}
 C {devices/lab_pin.sym} 700 3030 0 0 {name=l2068 lab=vss}
@@ -507,14 +507,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3250 0 0 {name=Cenl model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2800 3220 0 0 {name=l2141 lab=enb_late}
 C {devices/lab_pin.sym} 2800 3280 0 0 {name=l2142 lab=vss}
 T {20 fF: enb_late stays within the rails as enp rises} 2840 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=MDd2e L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 3530 0 1 {name=l2143 lab=d2}
-C {devices/lab_pin.sym} 980 3500 0 0 {name=l2144 lab=en}
-C {devices/lab_pin.sym} 1020 3470 0 1 {name=l2145 lab=d2}
-C {devices/lab_pin.sym} 1020 3500 0 1 {name=l2146 lab=vss}
-T {dummies on en, shorted: cancel the charge that enb pulls out of d2 and far while Md2off and MNfen still conduct} 1060 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3500 0 0 {name=MDfare L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3530 0 1 {name=l2147 lab=far}
-C {devices/lab_pin.sym} 1580 3500 0 0 {name=l2148 lab=en}
-C {devices/lab_pin.sym} 1620 3470 0 1 {name=l2149 lab=far}
-C {devices/lab_pin.sym} 1620 3500 0 1 {name=l2150 lab=vss}
