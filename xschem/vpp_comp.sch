@@ -206,7 +206,8 @@ C {devices/lab_pin.sym} 980 1200 0 0 {name=l136 lab=above}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l137 lab=runm}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l138 lab=vdd}
 T {drives the ring NAND and the clkgen latch} 1040 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MPrunb L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 1: half the channel charge that run falling pulls out of enb} 1340 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MPrunb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1170 0 1 {name=l139 lab=runm}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=l140 lab=enb}
 C {devices/lab_pin.sym} 1320 1230 0 1 {name=l141 lab=run}
@@ -237,8 +238,9 @@ C {devices/lab_pin.sym} 420 1420 0 1 {name=l159 lab=q}
 C {devices/lab_pin.sym} 380 1450 0 0 {name=l160 lab=enb}
 C {devices/lab_pin.sym} 420 1480 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 420 1450 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1450 0 0 {name=MNrqb L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1450 0 0 {name=MNrqb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1420 0 1 {name=l163 lab=q}
+T {twice the NOR size, holds q low while qb falls} 740 1390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 680 1450 0 0 {name=l164 lab=qb}
 C {devices/lab_pin.sym} 720 1480 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 720 1450 0 1 {name=l166 lab=vss}
@@ -247,8 +249,9 @@ C {devices/lab_pin.sym} 1020 1420 0 1 {name=l167 lab=vdd}
 C {devices/lab_pin.sym} 980 1450 0 0 {name=l168 lab=above}
 C {devices/lab_pin.sym} 1020 1480 0 1 {name=l169 lab=rqbm}
 C {devices/lab_pin.sym} 1020 1450 0 1 {name=l170 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1450 0 0 {name=MPrqbb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1450 0 0 {name=MPrqbb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1420 0 1 {name=l171 lab=rqbm}
+T {minimum: its gate carries the falling qb into q at the set} 1340 1390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 1450 0 0 {name=l172 lab=q}
 C {devices/lab_pin.sym} 1320 1480 0 1 {name=l173 lab=qb}
 C {devices/lab_pin.sym} 1320 1450 0 1 {name=l174 lab=vdd}
@@ -299,12 +302,12 @@ C {devices/lab_pin.sym} 1580 1700 0 0 {name=l2001 lab=valid}
 C {devices/lab_pin.sym} 1620 1730 0 1 {name=l2002 lab=vss}
 C {devices/lab_pin.sym} 1620 1700 0 1 {name=l2003 lab=vss}
 T {in series with MNrqba} 1660 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1700 0 0 {name=MPrqbv L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1700 0 0 {name=MPrqbv L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1670 0 1 {name=l2004 lab=vdd}
 C {devices/lab_pin.sym} 1880 1700 0 0 {name=l2005 lab=valid}
 C {devices/lab_pin.sym} 1920 1730 0 1 {name=l2006 lab=rqbm}
 C {devices/lab_pin.sym} 1920 1700 0 1 {name=l2007 lab=vdd}
-T {parallel to MPrqba} 1960 1680 0 0 0.2 0.2 {}
+T {parallel to MPrqba, minimum so the valid edge moves rqbm little} 1960 1680 0 0 0.2 0.2 {}
 T {valid: a fixed settle time after the bias starts, sized at ss, or at once with VPP far below target} 400 2140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2250 0 0 {name=MPtpre L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2220 0 1 {name=l2008 lab=vdd}
@@ -322,12 +325,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1000 2220 0 0 {name=l2016 lab=tcap}
 C {devices/lab_pin.sym} 1000 2280 0 0 {name=l2017 lab=vss}
 T {200 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2220 0 1 {name=l2018 lab=vdd}
 C {devices/lab_pin.sym} 1280 2250 0 0 {name=l2019 lab=tcap}
 C {devices/lab_pin.sym} 1320 2280 0 1 {name=l2020 lab=tq}
 C {devices/lab_pin.sym} 1320 2250 0 1 {name=l2021 lab=vdd}
-T {slow ramp in} 1360 2230 0 0 0.2 0.2 {}
+T {slow ramp in. L 0.5: a slow tq edge leaves validb within the rails on the short path} 1360 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2250 0 0 {name=MNv1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2220 0 1 {name=l2022 lab=tq}
 C {devices/lab_pin.sym} 1580 2250 0 0 {name=l2023 lab=tcap}
@@ -393,12 +396,12 @@ C {sky130_fd_pr/res_high_po.sym} 2500 310 0 0 {name=Rtf W=0.35 L=1000 model=res_
 C {devices/lab_pin.sym} 2500 280 0 1 {name=l2062 lab=ibias}
 C {devices/lab_pin.sym} 2500 340 0 1 {name=l2063 lab=ibf}
 C {devices/lab_pin.sym} 2480 310 0 0 {name=l2064 lab=vss}
-T {1M with the tail gates: the tails start over about 30 ns, so channel charge drawn from ob cannot lift it past vdd} 2540 290 0 0 0.2 0.2 {}
+T {1M with the tail gates: the tails start over about 30 ns} 2540 290 0 0 0.2 0.2 {}
 T {power-up: enable edges and their dummies} 400 2890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3000 0 0 {name=Cenb model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2970 0 0 {name=l2065 lab=enb}
 C {devices/lab_pin.sym} 400 3030 0 0 {name=l2066 lab=vss}
-T {40 fF: slows the enable edges on the power-down switches and holds enb as run falls} 440 2980 0 0 0.2 0.2 {}
+T {80 fF: the enb edge stays slow enough for the holders on d2, far and run to let go without a dip. en itself is shared with the bias and vcoctl, so its load is kept} 440 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3000 0 0 {name=Cenp model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2970 0 0 {name=l2067 lab=enp}
 C {devices/lab_pin.sym} 700 3030 0 0 {name=l2068 lab=vss}
@@ -407,10 +410,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1700 0 0 {name=Crdy model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2200 1670 0 0 {name=l2069 lab=ready}
 C {devices/lab_pin.sym} 2200 1730 0 0 {name=l2070 lab=vss}
 T {10 fF on ready: the output edge stays within the rails on a light load} 2240 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1700 0 0 {name=Crqbm model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 1670 0 0 {name=l2071 lab=rqbm}
-C {devices/lab_pin.sym} 2500 1730 0 0 {name=l2072 lab=vss}
-T {10 fF: rqbm floats once the latch is set} 2540 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1700 0 0 {name=MPrqbk L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1670 0 1 {name=l2071 lab=vdd}
+C {devices/lab_pin.sym} 2480 1700 0 0 {name=l2072 lab=qb}
+C {devices/lab_pin.sym} 2520 1730 0 1 {name=l2095 lab=rqbm}
+C {devices/lab_pin.sym} 2520 1700 0 1 {name=l2096 lab=vdd}
+T {holds rqbm at vdd once the latch is set, so the above edge cannot lift it past vdd} 2540 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2500 0 0 {name=Cvalidb model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2470 0 0 {name=l2073 lab=validb}
 C {devices/lab_pin.sym} 1300 2530 0 0 {name=l2074 lab=vss}
@@ -421,22 +426,22 @@ C {devices/lab_pin.sym} 2800 1730 0 0 {name=l2076 lab=vss}
 T {5 fF: q rising would push qb below vss} 2840 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=MDd2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3030 0 1 {name=l2077 lab=d2}
-C {devices/lab_pin.sym} 980 3000 0 0 {name=l2078 lab=enp}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l2078 lab=enp_early}
 C {devices/lab_pin.sym} 1020 2970 0 1 {name=l2079 lab=d2}
 C {devices/lab_pin.sym} 1020 3000 0 1 {name=l2080 lab=vss}
-T {dummy, shorted: cancels the enb edge of Md2off on d2} 1060 3030 0 0 0.2 0.2 {}
+T {dummy, shorted: cancels the release of Md2off on d2} 1060 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 3000 0 0 {name=MDo2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 3030 0 1 {name=l2081 lab=o2}
 C {devices/lab_pin.sym} 1280 3000 0 0 {name=l2082 lab=enb}
 C {devices/lab_pin.sym} 1320 2970 0 1 {name=l2083 lab=o2}
 C {devices/lab_pin.sym} 1320 3000 0 1 {name=l2084 lab=vdd}
-T {dummy, shorted: cancels the enp edge of Mo2off on o2} 1360 3030 0 0 0.2 0.2 {}
+T {dummy, shorted: pulls o2 down ahead of the enp edge of Mo2off} 1360 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MDpa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 3030 0 1 {name=l2085 lab=pa}
 C {devices/lab_pin.sym} 1580 3000 0 0 {name=l2086 lab=enb}
 C {devices/lab_pin.sym} 1620 2970 0 1 {name=l2087 lab=pa}
 C {devices/lab_pin.sym} 1620 3000 0 1 {name=l2088 lab=vdd}
-T {dummies, shorted: cancel the enp edges of Mpaoff and Mpboff} 1660 3030 0 0 0.2 0.2 {}
+T {dummies, shorted: pull pa and pb down ahead of the enp edges of Mpaoff and Mpboff} 1660 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 3000 0 0 {name=MDpb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3030 0 1 {name=l2089 lab=pb}
 C {devices/lab_pin.sym} 1880 3000 0 0 {name=l2090 lab=enb}
@@ -446,3 +451,59 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=Cbelow model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 2800 1170 0 0 {name=l2093 lab=below}
 C {devices/lab_pin.sym} 2800 1230 0 0 {name=l2094 lab=vss}
 T {5 fF: above switches fast and below drives one small gate} 2840 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2500 0 0 {name=Mtleak L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2470 0 1 {name=l2105 lab=tail}
+C {devices/lab_pin.sym} 2180 2500 0 0 {name=l2106 lab=tail}
+C {devices/lab_pin.sym} 2220 2530 0 1 {name=l2107 lab=vss}
+C {devices/lab_pin.sym} 2220 2500 0 1 {name=l2108 lab=vss}
+T {long diode, holds the tail near the turn-on of M2 with en low. A tail left floating near 1 V pulled charge out of ob past vdd as it fell at en rising} 2260 2480 0 0 0.2 0.2 {}
+T {dummy gate drivers, timed to the release of each holder} 400 3140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3250 0 0 {name=MPenl L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3220 0 1 {name=l2109 lab=vdd}
+C {devices/lab_pin.sym} 380 3250 0 0 {name=l2110 lab=enp}
+C {devices/lab_pin.sym} 420 3280 0 1 {name=l2111 lab=enb_late}
+C {devices/lab_pin.sym} 420 3250 0 1 {name=l2112 lab=vdd}
+T {enb_late falls as enp nears the release of the p holders} 460 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3250 0 0 {name=MNenl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 3220 0 1 {name=l2113 lab=enb_late}
+C {devices/lab_pin.sym} 680 3250 0 0 {name=l2114 lab=enp}
+C {devices/lab_pin.sym} 720 3280 0 1 {name=l2115 lab=vss}
+C {devices/lab_pin.sym} 720 3250 0 1 {name=l2116 lab=vss}
+T {lvt: on before MPenl lets go at ss and cold, so enb_late never floats} 760 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3250 0 0 {name=MPene L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3220 0 1 {name=l2117 lab=vdd}
+C {devices/lab_pin.sym} 980 3250 0 0 {name=l2118 lab=enb}
+C {devices/lab_pin.sym} 1020 3280 0 1 {name=l2119 lab=enp_early}
+C {devices/lab_pin.sym} 1020 3250 0 1 {name=l2120 lab=vdd}
+T {light load: enp_early rises as enb nears the release of the n holders, ahead of enp} 1060 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 3250 0 0 {name=MNene L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3220 0 1 {name=l2121 lab=enp_early}
+C {devices/lab_pin.sym} 1280 3250 0 0 {name=l2122 lab=enb}
+C {devices/lab_pin.sym} 1320 3280 0 1 {name=l2123 lab=vss}
+C {devices/lab_pin.sym} 1320 3250 0 1 {name=l2124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3250 0 0 {name=MDfar L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3280 0 1 {name=l2125 lab=far}
+C {devices/lab_pin.sym} 1580 3250 0 0 {name=l2126 lab=enp_early}
+C {devices/lab_pin.sym} 1620 3220 0 1 {name=l2127 lab=far}
+C {devices/lab_pin.sym} 1620 3250 0 1 {name=l2128 lab=vss}
+T {dummy, shorted: cancels the enb edge of MNfen on far} 1660 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 3250 0 0 {name=MDo2l L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3280 0 1 {name=l2129 lab=o2}
+C {devices/lab_pin.sym} 1880 3250 0 0 {name=l2130 lab=enb_late}
+C {devices/lab_pin.sym} 1920 3220 0 1 {name=l2131 lab=o2}
+C {devices/lab_pin.sym} 1920 3250 0 1 {name=l2132 lab=vss}
+T {late dummies, n type and shorted: overlap only, they cancel the release of Mo2off, Mpaoff and Mpboff} 1960 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3250 0 0 {name=MDpal L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 3280 0 1 {name=l2133 lab=pa}
+C {devices/lab_pin.sym} 2180 3250 0 0 {name=l2134 lab=enb_late}
+C {devices/lab_pin.sym} 2220 3220 0 1 {name=l2135 lab=pa}
+C {devices/lab_pin.sym} 2220 3250 0 1 {name=l2136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3250 0 0 {name=MDpbl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 3280 0 1 {name=l2137 lab=pb}
+C {devices/lab_pin.sym} 2480 3250 0 0 {name=l2138 lab=enb_late}
+C {devices/lab_pin.sym} 2520 3220 0 1 {name=l2139 lab=pb}
+C {devices/lab_pin.sym} 2520 3250 0 1 {name=l2140 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3250 0 0 {name=Cenl model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 3220 0 0 {name=l2141 lab=enb_late}
+C {devices/lab_pin.sym} 2800 3280 0 0 {name=l2142 lab=vss}
+T {20 fF: enb_late stays within the rails as enp rises} 2840 3230 0 0 0.2 0.2 {}
