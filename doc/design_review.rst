@@ -205,3 +205,40 @@ bench. No limit of the specification was eased.
        divider's delay from ramp_delay_ns of the divider bench.
      - divider bench (ramp_delay_ns, settle_ns) at tt, ss and ff; rows function, vpp_low and vpp_high, which
        simulate the divider itself
+   * - 27
+     - The four phase tracks of the drawn pump ran side by side on metal 2 with 17.7 fF between neighbours, so
+       every dead time pushed a held split gate past its rail (phi1n at -9 mV as phi2n fell, at ff).
+     - serious
+     - Grounded metal 2 shields between the tracks, tied to vss past the track ends (1.8 fF left).
+     - stress bench at every corner and crossing; DRC, LVS and flying_symmetry of vpp_pump
+   * - 28
+     - In the dead-time gates of the clock generator the late interlock input sat next to the output, so the
+       output's edge dragged it past the rail through the conducting device (k1n at -35 mV at ff), and the inner
+       stack nodes floated between two off devices (qp1 at 2.04 V at en rising, ss, 1.98 V, -20 C).
+     - serious
+     - Late inputs at the rail end of each stack, early inputs narrowed next to the output, and a minimum
+       holder on each inner node.
+     - stress bench; rows dead_time, phase_held, other_phase and startup
+   * - 29
+     - The latch's pass-gate PMOS turned off before the keeper PMOS turned on, so x was lifted to 2.02 V on a
+       stop at the fast 1.98 V crossings.
+     - moderate
+     - The gate inverter is skewed so that the keeper holds x before the pass gate opens, at 0.2 ns more on the
+       stop path.
+     - stress bench at the crossings; stop_restart bench
+   * - 30
+     - The comparator's first-stage tail floated near 1 V with en low and drew charge from ob as it fell (ob at
+       2.01 V at ff), the ready latch's stack node floated once ready was set, and the power-down holders were
+       released one inverter before or after their dummies acted.
+     - serious
+     - A long diode holds the tail with en low, a keeper holds the latch node, and the dummies are driven by
+       inverters timed to each release.
+     - stress bench; comp, enable and startup benches; row ready_latch
+   * - 31
+     - The final drivers' outputs rise above vdd as the 240 um PMOS turns off, because its channel and overlap
+       charge go into the 5 pF output node: 13 to 16 mV at the fast corners and up to 29 mV at ss, 1.98 V and
+       -20 C.
+     - serious
+     - Partly mended by a slower turn-off edge at ff. Slower edges still and a wider holding PMOS were measured
+       and not kept (design failures). Open at ss, 1.98 V and -20 C.
+     - stress bench at ff and at the crossings

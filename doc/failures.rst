@@ -259,3 +259,80 @@ CI still over its time with the model sweeps restored
    same pump current (880 uA at ss). The CI run of revision 622a2e7, with that change, passed with only stress_1v8
    open in 1765 s and 167 CPU minutes on 8 cores, the reference run reading 53 CPU seconds just before it and 41
    just after.
+
+Split gates kicked by the neighbouring phase tracks
+   In the drawn pump the four phase tracks ran side by side on metal 2, and each coupled 17.7 fF to its
+   neighbours. When phi2n fell in a dead time it pulled the held phi1n to -9 mV, and phi1p's rise lifted phi2p
+   to 1.990 V, so a final driver NMOS read 2.007 V at ff. Grounded metal 2 shields between the tracks, tied to
+   the vss rail past the track ends, bring the coupling to 1.8 fF and the pump's stress at ff to 1.998 V (stress
+   run of revision 9c68580 at ff).
+
+Dead-time gate inputs pulled past the rails
+   The late interlock input of each NOR and NAND of the clock generator sat next to the output. When the early
+   input switched the output, the still conducting late-input device coupled that edge into its own gate: k1n
+   reached -35 mV and k1p +27 mV at ff. The late inputs now sit at the rail end of each stack with the early
+   input, narrowed, next to the output, and k1n stays within 5 mV of vss.
+
+Floating inner stack nodes of the dead-time gates
+   The inner node of the NOR's PMOS stack was lifted to 2.04 V by a1 at en rising (ss, 1.98 V, -20 C), and after
+   the reorder the inner nodes floated while the late input was off and were kicked up to 160 mV past the rail.
+   Minimum holders keep each at a rail: an NMOS gated by k for qp1 and qp2, and a PMOS gated by the next stage's
+   output for rn1 and rn2, since one gated by k lifted rn1 20 mV as it turned off.
+
+Latch node lifted on a stop
+   The pass-gate PMOS of the clock generator's latch released its channel charge into x before the keeper PMOS,
+   driven one inverter later, turned on, and x reached 2.01 to 2.02 V at the fast 1.98 V crossings. The gate
+   inverter is skewed so that gate falls while gate_n is still low and the keeper holds x first, and x, gate and
+   gate_n carry 40 fF. The stop path grew from 0.2 to 0.4 ns at ff.
+
+Predriver nodes kicked by their own input edges
+   A stage's fast input edge dumped the channel charge of its turning-off device onto the small nodes of the
+   predriver chain, 20 to 50 mV past the rails at ss, 1.98 V and -20 C. Those nodes now carry 18 to 32 fF. The
+   k nodes keep 4.5 fF, because 18 fF there lengthened the dead time from 1.09 to 1.18 ns at ff and let the
+   holding pairs move the released driver outputs further.
+
+Slow turn-off edges of the final drivers
+   The driver outputs still rise 13 to 16 mV above vdd at the fast corners and 23 to 29 mV at ss, 1.98 V and
+   -20 C, as the 240 um PMOS turns off and its channel and overlap charge go into the 5 pF output node. A weaker
+   pull-down in the stage before the last PMOS predriver slows phi1p and phi2p from 0.22 to 0.29 ns at ff and
+   took off 4 mV. Two stronger cuts were measured and not kept. The last PMOS predriver at 12 um and at 8 um
+   (from 24 um) slowed the turn-off so far that at start-up the released outputs floated on their holding pairs
+   while the stage's flying nodes moved, and the pump pushed them to 2.11 and 2.41 V at ss, 1.98 V and -20 C and
+   2.33 V at ff. Holding PMOS of 16 um (from 8 um) left the outputs where they were (2.012 V at ss, 1.98 V and
+   -20 C, 1.997 V at ff). At ss, 1.98 V and -20 C this mechanism holds the row at about 2.01 V.
+
+Comparator first stage lifted past vdd at en rising
+   With en low the first-stage tail had nothing to hold it and floated up to about 1 V. As it fell at en rising,
+   M2, still off, drew charge out of its drain, and ob, whose only return path is its 125 kOhm load, went 24 to
+   28 mV over vdd at every corner. A long diode (L = 10 um) now holds the tail near M2's turn-on with en low, at a
+   cost of 70 to 190 nA with en low. L = 20 um made the operating point fail at ss, 1.98 V and -20 C.
+
+Ready latch stack node lifted by each trip
+   Once ready was set, both ends of the inner node rqbm of the latch's PMOS stack were off whenever above was
+   high, so each rising edge of above lifted it about 30 mV past vdd. A keeper gated by qb holds it at vdd. The
+   faster qb edge that followed pushed q 36 mV below vss, and was taken back by resizing the latch devices rather
+   than with capacitance.
+
+Comparator power-down holders released before their dummies
+   The dummies of the holders on o2, pa and pb were gated by enb, one inverter before the holders let go, so
+   their charge was absorbed and the nodes floated about 20 mV high until the second stage took over. d2 and far
+   had the opposite fault: their dummies acted one edge late, and a fast enb edge drew charge through holders
+   that still conducted (d2 at -23 mV at ss, 1.98 V and -20 C). Overlap-only dummies now sit on two small
+   inverters timed to each release, and enb carries 80 fF. P-type late dummies over-cancelled o2 by about 80 mV.
+
+enb pulled down as run falls
+   As run fell, runm discharged through the enb-gated device of the run stage, and its channel charge pulled enb
+   19 mV below vss against the enable inverter alone. That device is halved (W = 1 um), and the dip is about
+   8 mV.
+
+validb lifted on the short timer path
+   When the short path emptied the valid timer, tq rose fast and its Miller charge lifted validb 17 mV above vdd
+   at ss. The tq pull-up is 0.5 um long. valid now comes about 20 ns later (192, 231 and 180 ns after en at tt,
+   ss and ff in the enable bench). A first version also loaded en with dummies, which raised the en-rise
+   overshoot of the bias and vcoctl inverters at ss by 4 mV, so en keeps its earlier load.
+
+First full clock read from a bounce
+   With the longer dead time of the reordered clock generator, at ss the phase-1 output sags to mid-rail while
+   both halves of its holding pair conduct, and the other phase's rising edge lifts it back through vdd/2 once
+   before its NMOS pulls it down. The startup bench counted mid-rail crossings and read that bounce as a whole
+   clock (8.6 ns at ss). It now takes each edge at 20 or 80 % of vdd and reads 83.3 ns at ss.

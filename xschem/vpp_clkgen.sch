@@ -525,22 +525,22 @@ T {holds k2p high against the stack it gates} 1420 4340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 840 0 0 {name=Chold model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 810 0 0 {name=l2018 lab=hold}
 C {devices/lab_pin.sym} 2200 870 0 0 {name=l2019 lab=vss}
-T {18 fF (was 5 fF): the fast y edge would couple hold past the rails} 2240 820 0 0 0.2 0.2 {}
+T {18 fF: the fast y edge would couple hold past the rails} 2240 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 620 0 0 {name=Cgate model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 590 0 0 {name=l2020 lab=gate}
 C {devices/lab_pin.sym} 1360 650 0 0 {name=l2021 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 620 0 0 {name=Cgaten model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 590 0 0 {name=l2022 lab=gate_n}
 C {devices/lab_pin.sym} 2200 650 0 0 {name=l2023 lab=vss}
-T {40 fF each on gate and gate_n (was 10 fF): x moving under the latch gates kicks them past the rails, and the slower gate_n edge lets the keeper take x on a stop} 1400 560 0 0 0.2 0.2 {}
+T {40 fF each on gate and gate_n: x moving under the latch gates kicks them past the rails, and the slower gate_n edge lets the keeper take x on a stop} 1400 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1060 0 0 {name=Ca1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1030 0 0 {name=l2024 lab=a1}
 C {devices/lab_pin.sym} 1780 1090 0 0 {name=l2025 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1060 0 0 {name=Ca2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1030 0 0 {name=l2026 lab=a2}
 C {devices/lab_pin.sym} 2200 1090 0 0 {name=l2027 lab=vss}
-T {32 fF each on a1 and a2 (was 5 fF), equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
-T {18 fF (was 4.5 fF; 32 fF on b1p, b1n, b2p, b2n, e1p and e2p, 4.5 fF kept on the k nodes, whose own MOS load sets the dead time) on each gate output of the dead-time logic: a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
+T {32 fF each on a1 and a2, equal so they still switch together: the predriver inputs kick them past the rails} 1820 1000 0 0 0.2 0.2 {}
+T {18 fF on each gate output of the dead-time logic (32 fF on b1p, b1n, b2p, b2n, e1p and e2p, 4.5 fF on the k nodes, whose own MOS load sets the dead time): a stage's own input edge and its load's Miller charge lifted these nodes 20 to 50 mV past the rails at ff} 100 4540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4660 0 0 {name=Cstb1p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 4630 0 0 {name=l3000 lab=b1p}
 C {devices/lab_pin.sym} 100 4690 0 0 {name=l3001 lab=vss}
@@ -592,7 +592,7 @@ C {devices/lab_pin.sym} 2200 4910 0 0 {name=l3031 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 840 0 0 {name=Cx model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 810 0 0 {name=l3032 lab=x}
 C {devices/lab_pin.sym} 2500 870 0 0 {name=l3033 lab=vss}
-T {40 fF on x (was 10 fF): the latch's pass gates closing on a stop kicked x 57 mV, then 33 mV, past vdd at ff} 2540 820 0 0 0.2 0.2 {}
+T {40 fF on x: the latch's pass gates closing on a stop kicked x past vdd at ff} 2540 820 0 0 0.2 0.2 {}
 T {stack holders: with the late input k at the rail, the inner node of each stack floats while k is off; a minimum device holds it at the other rail: on k1n or k2n for qp1 and qp2, on c1n or c2n for rn1 and rn2, which lets go only once the output has fallen (a holder on k1p lifted rn1 20 mV past vdd as it turned off)} 100 5000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 5120 0 0 {name=MNq1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 5090 0 1 {name=l3100 lab=qp1}
