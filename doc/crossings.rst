@@ -56,10 +56,10 @@ at 10, 200 and 500 uA on nominal devices, without mismatch samples.
 Results
 -------
 
-All rows but stress_1v8 come from one ``make crossings`` run on revision fe230f1 (934 s wall, 61 CPU minutes
-with ``-j 4``). The stress row was run again on revision 3d4b58c, which adds the clock generator's gate
-capacitors, with ``signoff sim crossings/vpp_crossings.toml stress`` at all six crossings; the first run's
-figures are in brackets.
+All rows come from one ``make crossings`` run on revision 48bf312 (``signoff run -j 6``, 523 s wall, 51 CPU
+minutes), except startup, which was run again with ``signoff sim crossings/vpp_crossings.toml startup`` at all six
+crossings once the bench took its edges at 10 and 90 % of vdd (design failures, First full clock read from a
+bounce). ready_latch, phase_held and other_phase hold at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -72,47 +72,47 @@ figures are in brackets.
      - ss 1.62 V -20 C R low C high
      - ff 1.98 V 85 C R high C low
    * - function, V (3.168 to 3.432)
-     - 3.266
+     - 3.265
      - 3.267
      - 3.266
-     - 3.279
-     - 3.263
+     - 3.276
+     - 3.262
      - 3.270
    * - ramp, us (at most 4)
-     - 1.15
-     - 1.98
-     - 1.31
-     - 0.81
-     - 2.49
+     - 1.18
+     - 2.09
+     - 1.41
      - 0.83
+     - 2.71
+     - 0.85
    * - VPP lowest, V, 10 / 200 / 500 uA (at least 3.168)
-     - 3.253 / 3.243 / 3.231
      - 3.252 / 3.242 / 3.230
-     - 3.252 / 3.243 / 3.232
-     - 3.252 / 3.245 / 3.234
-     - 3.253 / 3.243 / 3.230
-     - 3.251 / 3.242 / 3.231
+     - 3.252 / 3.241 / 3.241
+     - 3.252 / 3.243 / 3.231
+     - 3.252 / 3.244 / 3.233
+     - 3.251 / 3.242 / 3.228
+     - 3.251 / 3.241 / 3.230
    * - VPP highest, V, 10 / 200 / 500 uA (at most 3.432)
-     - 3.309 / 3.291 / 3.295
-     - 3.286 / 3.289 / 3.267
-     - 3.295 / 3.283 / 3.285
-     - 3.318 / 3.306 / 3.297
-     - 3.292 / 3.277 / 3.269
-     - 3.309 / 3.293 / 3.283
+     - 3.304 / 3.290 / 3.299
+     - 3.286 / 3.288 / 3.276
+     - 3.323 / 3.283 / 3.284
+     - 3.318 / 3.308 / 3.296
+     - 3.294 / 3.277 / 3.268
+     - 3.310 / 3.293 / 3.282
    * - ripple at 500 uA, mV (at most 120)
-     - 63.4
-     - 36.4
-     - 53.4
-     - 62.6
-     - 39.0
-     - 52.5
+     - 69.0
+     - 35.2
+     - 53.2
+     - 62.9
+     - 40.5
+     - 52.1
    * - efficiency at 200 uA, % (at least 35)
-     - 47.3
-     - 56.9
-     - 56.3
-     - 45.8
-     - 56.2
-     - 45.3
+     - 45.4
+     - 55.3
+     - 55.0
+     - 45.0
+     - 54.5
+     - 44.6
    * - vco_fast, MHz (at least 40)
      - 62.5
      - 51.9
@@ -128,36 +128,36 @@ figures are in brackets.
      - 16.3
      - 20.9
    * - stress_1v8, V (at most 2.0)
-     - **2.043** (2.074)
-     - 1.720 (1.724)
-     - 1.655 (1.679)
-     - **2.014** (2.049)
-     - 1.668 (1.708)
-     - **2.022** (2.042)
+     - **2.009**
+     - 1.644
+     - 1.639
+     - 1.998
+     - 1.681
+     - 1.998
    * - v5_stress, V (at most 5.5)
-     - 4.13
-     - 3.28
-     - 3.01
-     - 3.31
-     - 3.53
-     - 3.19
+     - 4.07
+     - 3.27
+     - 3.08
+     - 3.45
+     - 3.58
+     - 3.32
    * - bias_stability, deg (at least 45)
-     - 78.7
-     - 72.3
-     - 71.6
-     - 77.0
-     - 77.6
-     - 71.4
+     - 70.0
+     - 65.9
+     - 66.6
+     - 70.1
+     - 71.9
+     - 63.8
    * - startup, ns (at most 100)
-     - 65.5
-     - 82.6
-     - 53.5
-     - 50.2
-     - 71.4
-     - 56.9
+     - 60.9
+     - 76.8
+     - 63.4
+     - 51.7
+     - 74.7
+     - 50.9
    * - pump_current, uA (at least 500)
      - 1576
-     - 1002
+     - 1001
      - 1349
      - 2107
      - 1070
@@ -170,31 +170,33 @@ figures are in brackets.
      - 3.2571
      - 3.2572
    * - dead_time, ns (at least 0.3)
-     - 0.65
+     - 1.25
+     - 1.83
+     - 1.44
+     - 1.04
+     - 2.20
      - 0.94
-     - 0.63
-     - 0.45
-     - 0.94
-     - 0.51
-
-ready_latch, phase_held and other_phase hold at every crossing.
 
 Findings
 --------
 
-Every row but stress_1v8 is met at every crossing. The slowest ramp (2.49 us) and the lowest VCO frequencies
+Every row but stress_1v8 is met at every crossing. The slowest ramp (2.71 us) and the lowest VCO frequencies
 (43.3 and 16.3 MHz) come with low resistors and high capacitors at ss, 1.62 V and -20 C, as the VCO current
-follows 1/R and its period follows C. The highest VPP (3.318 V) and the lowest dead time (0.45 ns) come at ff,
-1.98 V and -20 C.
+follows 1/R and its period follows C. The highest VPP (3.323 V) comes at ff, 1.62 V and 85 C at 10 uA, and the
+lowest dead time (0.94 ns) at ff, 1.98 V and 85 C with high resistors and low capacitors.
 
-stress_1v8 is missed at the three crossings at 1.98 V, by 14 to 43 mV. At ss, 1.98 V and -20 C the inner node
-of a NOR stack in the clock generator's dead-time logic rises to 2.04 V on the first pump edge, the comparator's
-ready latch stack node reaches 2.01 V, and the driver outputs rise 30 mV past vdd while their split gates dip
-7 mV below vss. The same mechanisms show at ff, the locked corner at 1.98 V, where the row is listed as
-unmet. The crossing at ss, 1.98 V and -20 C also showed two mechanisms that no locked corner shows: the vcoctl
-load nodes fell before its output device conducted and pulled vctl to -34 mV, and the release of the bias OTA's
-output hold lifted od to 2.03 V. Both were mended (a vctl hold and a dummy on od), and this crossing's stress run
-is their cover. The vcoctl bias detector has only 60 mV of margin at the same crossing (design review, row 24).
+stress_1v8 is met at five crossings (at most 1.998 V) and missed at ss, 1.98 V and -20 C (2.009 V). There the
+final driver outputs rise 23 to 29 mV above vdd as the 240 um PMOS of each driver turns off, since at that
+crossing its channel charge goes into the output node rather than back to vdd. Slower turn-off edges let the
+outputs float at start-up (up to 2.41 V) and a wider holding PMOS changed nothing, so the case is listed in
+``signoff/pending`` (design review, row 31). At the same crossing the inner node of the clock generator's NOR
+stack still reaches 2.002 V (2.04 V before its holder was added), because the holder, gated by k1n, turns on
+late when the transistors are slow. The other mechanisms that the earlier runs showed at the 1.98 V crossings
+are mended: the latch node x (2.02 V before), the comparator's ready latch stack node (2.01 V) and the split
+gates pushed by the neighbouring phase tracks. The vcoctl hold and the dummy on the bias OTA output, added for
+this crossing earlier, hold their cells at 1.996 and 1.994 V in the same run. The vcoctl bias detector was
+found earlier to have only 60 mV of margin at this crossing (design review, row 24); that was not measured
+again.
 
 Not run at the crossings: the idle current (a typical-corner row), the stretch rows, the pump_wells, enable and
 re-enable benches, and mismatch samples.

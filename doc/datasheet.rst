@@ -72,7 +72,7 @@ CI (see Crossings).
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of revision 622a2e7 (``.ci/run`` on a clean clone, 2026-12-23), at the
+The figures below come from the CI run of revision 48bf312 (``.ci/run`` on a clean clone, 2026-12-23), at the
 three corners. Every bench that holds the pump simulates the drawn pump as extracted (capacitance only, parallel
 fingers merged) beside the other blocks' schematics; a figure marked schematic comes from a block bench without
 the pump. min and max are the extremes over the corners, with the corner that gave them. The VPP window rows
@@ -92,49 +92,49 @@ take the worst of their two loads at each corner.
      - Source
    * - VPP after the ramp (function)
      - 1 nF, 200 uA
-     - 3.265 (ss)
+     - 3.264 (ss)
      - 3.268
-     - 3.279 (ff)
+     - 3.278 (ff)
      - V
      - 3.168 to 3.432
      - extracted pump
    * - Ramp, 0 V to within 2 % of final
      - 1 nF, 200 uA
-     - 0.78 (ff)
-     - 1.26
-     - 2.80 (ss)
+     - 0.80 (ff)
+     - 1.27
+     - 2.94 (ss)
      - us
      - at most 4
      - extracted pump
    * - VPP low, mean less 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.214 (ss)
-     - 3.219
-     - 3.222 (ff)
+     - 3.209 (ss)
+     - 3.216
+     - 3.220 (ff)
      - V
      - at least 3.168
      - extracted pump
    * - VPP high, mean plus 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.307 (ss)
-     - 3.325
-     - 3.329 (ff)
+     - 3.322 (tt)
+     - 3.322
+     - 3.362 (ff)
      - V
      - at most 3.432
      - extracted pump
    * - Ripple, peak to peak
      - 500 uA
-     - 27.0 (ss)
-     - 46.6
-     - 62.7 (ff)
+     - 28.0 (ss)
+     - 64.2
+     - 64.2 (tt)
      - mV
      - at most 120
      - extracted pump
    * - Efficiency, all supply current
      - 200 uA
-     - 44.7 (ff)
-     - 51.5
-     - 55.8 (ss)
+     - 44.1 (ff)
+     - 50.4
+     - 54.5 (ss)
      - %
      - at least 35
      - extracted pump
@@ -142,7 +142,7 @@ take the worst of their two loads at each corner.
      - 18 MHz clock
      - 879 (ss)
      - 1508
-     - 2134 (ff)
+     - 2135 (ff)
      - uA
      - at least 500
      - extracted pump
@@ -164,9 +164,9 @@ take the worst of their two loads at each corner.
      - schematic
    * - Start-up, en to the first full pump clock
      - VPP at 0 V
-     - 50.8 (ff)
-     - 57.4
-     - 81.3 (ss)
+     - 52.0 (ff)
+     - 58.9
+     - 83.3 (ss)
      - ns
      - at most 100
      - extracted pump
@@ -188,33 +188,33 @@ take the worst of their two loads at each corner.
      - schematic
    * - Dead time of a final driver
      - 
-     - 0.65 (ff)
-     - 0.79
-     - 1.13 (ss)
+     - 1.09 (ff)
+     - 1.34
+     - 1.89 (ss)
      - ns
      - at least 0.3
      - schematic
    * - Largest voltage on a 1.8 V device
      - ramp at 10 uA into regulation
-     - 1.677 (ss)
-     - 1.849
-     - 2.015 (ff)
+     - 1.688 (ss)
+     - 1.826
+     - 1.994 (ff)
      - V
      - at most 2.0
      - extracted pump
    * - Largest voltage on a 5 V device
      - same run
-     - 3.14 (tt)
-     - 3.14
-     - 3.61 (ss)
+     - 3.21 (tt)
+     - 3.21
+     - 3.65 (ss)
      - V
      - at most 5.5
      - extracted pump
    * - Mean substrate current, ramp
      - 10 uA
-     - 0.16 (ss)
-     - 0.17
-     - 0.59 (ff)
+     - 0.15 (tt)
+     - 0.15
+     - 0.49 (ff)
      - uA
      - at most 5
      - extracted pump
@@ -222,22 +222,22 @@ take the worst of their two loads at each corner.
      - VPP preset 3.26 and 3.33 V
      - 3.330 (tt)
      - 3.330
-     - 3.337 (ff)
+     - 3.330 (ff)
      - V
      - at most 3.432
      - extracted pump
    * - Model ramp against transistors
      - 
-     - 1.9 (tt)
-     - 1.9
-     - 7.6 (ss)
+     - 0.3 (tt)
+     - 0.3
+     - 8.2 (ss)
      - %
      - at most 15
      - model
    * - Idle supply current, no load
      - 20 us of limit cycles
      -
-     - 68.1
+     - 68.9
      -
      - uA
      - at most 80 (tt)
@@ -245,7 +245,7 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp against a fixed 20 MHz clock
      - 
      -
-     - 0.506
+     - 0.530
      -
      - 
      - at most 0.75 (tt)
@@ -253,20 +253,21 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp energy against a fixed 20 MHz clock
      - 
      -
-     - 0.965
+     - 0.999
      -
      - 
      - at most 1.0 (tt)
      - extracted pump
 
-stress_1v8 is the one row not met, by 15 mV at ff. It is listed with its reason in the open items, and the
-pump's locked row runs on the same netlists in a project row of the generator (the pump current above), since
-signoff cannot judge a bench that holds the schematic-only well cell against a drawn configuration.
+Every row is met at the three corners. stress_1v8 holds at 1.994 V at ff, and at one crossing of the
+specification's ranges it is still missed (see Crossings). The pump's locked row runs on the same netlists in a
+project row of the generator (the pump current above), since signoff cannot judge a bench that holds the
+schematic-only well cell against a drawn configuration.
 
-The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: in the CI run it read
-46.6 mV, and a run of the same bench on the same circuit (revision 461b1e5), whose extraction listed the same
-capacitors in another order, read 61.2 mV (the CI run of revision 63aa4aa read 61.0 mV). Mismatch samples at tt
-fall in both modes (46 to 64 mV). Both are well within the limit, and the ripple row takes its worst corner.
+The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: the CI run of
+revision 48bf312 read 64.2 mV, that of revision 622a2e7, before the clock generator was reworked, read 46.6 mV,
+and a run of revision 461b1e5, whose extraction listed the same capacitors in another order, read 61.2 mV.
+Mismatch samples at tt fell in both modes (46 to 64 mV in the run of 622a2e7). Both are well within the limit, and the ripple row takes its worst corner.
 
 Enable and ready timing
 -----------------------
@@ -283,12 +284,12 @@ The figures below are from the enable and re-enable benches of the same CI run (
 ================================================ ============ ============ ============
 Event                                            tt           ss           ff
 ================================================ ============ ============ ============
-en rising to valid, VPP preset at 3.26 or 3.33 V 172 ns       201 ns       157 ns
-en rising to valid, VPP at 0 V                   2.0 ns       2.9 ns       1.7 ns
+en rising to valid, VPP preset at 3.26 or 3.33 V 192 ns       231 ns       180 ns
+en rising to valid, VPP at 0 V                   2.6 ns       3.8 ns       2.2 ns
 driver edges from en rising to valid             0            0            0
 driver edges from en falling to valid again      0            0            0
-VPP peak after en rises, preset 3.26 and 3.33 V  3.330 V      3.330 V      3.337 V
-en rising to the first full pump clock           57.4 ns      81.3 ns      50.8 ns
+VPP peak after en rises, preset 3.26 and 3.33 V  3.330 V      3.330 V      3.330 V
+en rising to the first full pump clock           58.9 ns      83.3 ns      52.0 ns
 ================================================ ============ ============ ============
 
 ready stays low after en rises with VPP at 0 V until the first trip, and is set at that trip at every corner.
@@ -307,9 +308,9 @@ generator edge by edge, so its ramp, ripple and efficiency are measured by the s
 runs.
 
 Every parameter is fitted at the corner by the model bench in each CI run, and the bench compares the model's ramp
-with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI runs of revisions 461b1e5 and
-622a2e7 the model's ramp was 1.232, 3.012 and 0.729 us at tt, ss and ff against 1.256, 2.799 and 0.778 us on
-transistors (errors of -1.9, +7.6 and -6.4 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the
+with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 48bf312 the
+model's ramp was 1.266, 3.178 and 0.751 us at tt, ss and ff against 1.270, 2.936 and 0.796 us on transistors
+(errors of -0.3, +8.2 and -5.6 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the
 model's decks read 16.8 % at ss, so the decks keep their longer sweeps.
 
 Outside CI, ``make -j3 compare`` runs the model bench and the regulation bench at 10 uA to 2 mA on nominal devices
@@ -414,7 +415,8 @@ first edge after run rises comes up to 27 ns late. The ripple row (at most 120 m
 The model's VPP spread is its limit cycle less or plus three times the sigma of its eight detector copies. The
 table below sets it beside the 8-sample mismatch rows of the CI run of revision 622a2e7 (the worse of 10 and
 500 uA at each corner), with the model fitted from the ``make compare`` runs of revision 8d94ec1, whose circuits
-are those of the CI run; ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
+are those of that CI run (the clock generator and the comparator changed afterwards, and the comparison was not
+run again on revision 48bf312); ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
 wrote it.
 
 ======  ==================  ===================
@@ -462,7 +464,7 @@ The pump core and its four final drivers are drawn by one Magic script (``layout
 mirrored about the vertical centre line. From the bottom: the drivers with their holding pairs and the vdd and
 vss rails, the four 50 pF flying capacitors, and the two switch stages, each in a deep n-well that holds only the
 isolated p-wells of its NMOS switches, with each PMOS switch and its two well selectors in an n-well of its own
-outside every deep n-well. The area is 284,800 um2. In the drawn pump's sign-off the extracted capacitance of the mirrored nodes
+outside every deep n-well. The phase tracks under the drivers are shielded from each other by grounded metal 2. The area is 290,750 um2. In the drawn pump's sign-off the extracted capacitance of the mirrored nodes
 agrees within 0.018 %, DRC is clean in the kit's KLayout deck and in Magic's rules, and LVS matches.
 
 .. figure:: vpp_pump_layout.png
@@ -524,7 +526,7 @@ What was not verified
 - Mismatch is sampled eight times with a fixed seed at each corner, and only in the rows that carry samples
   (vpp_low and vpp_high). The crossings are run on nominal devices. The crossings leave out the idle current,
   the stretch rows, the pump_wells, enable and re-enable benches and mismatch.
-- stress_1v8 is missed by up to 15 mV at ff and by up to 43 mV at the crossings at 1.98 V (see
-  ``signoff/pending`` and Crossings). No reliability or ageing analysis was made beyond that check.
+- stress_1v8 is met at the three corners (1.994 V at ff) and missed by 9 mV at one crossing, ss at 1.98 V and
+  -20 C (see ``signoff/pending`` and Crossings). No reliability or ageing analysis was made beyond that check.
 - The model is compared with transistors on the ramp at every corner in CI and, outside CI, on regulation
   from 10 uA to 2 mA at the nominal corners (table above). It was not compared at the crossings.

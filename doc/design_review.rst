@@ -217,7 +217,8 @@ bench. No limit of the specification was eased.
        stack nodes floated between two off devices (qp1 at 2.04 V at en rising, ss, 1.98 V, -20 C).
      - serious
      - Late inputs at the rail end of each stack, early inputs narrowed next to the output, and a minimum
-       holder on each inner node.
+       holder on each inner node. At ss, 1.98 V and -20 C the holder on qp1 turns on late and the node still
+       reaches 2.002 V (listed with row 31).
      - stress bench; rows dead_time, phase_held, other_phase and startup
    * - 29
      - The latch's pass-gate PMOS turned off before the keeper PMOS turned on, so x was lifted to 2.02 V on a

@@ -332,7 +332,9 @@ validb lifted on the short timer path
    overshoot of the bias and vcoctl inverters at ss by 4 mV, so en keeps its earlier load.
 
 First full clock read from a bounce
-   With the longer dead time of the reordered clock generator, at ss the phase-1 output sags to mid-rail while
-   both halves of its holding pair conduct, and the other phase's rising edge lifts it back through vdd/2 once
-   before its NMOS pulls it down. The startup bench counted mid-rail crossings and read that bounce as a whole
-   clock (8.6 ns at ss). It now takes each edge at 20 or 80 % of vdd and reads 83.3 ns at ss.
+   With the longer dead time of the reordered clock generator, the phase-1 output sags towards mid-rail while
+   both halves of its holding pair conduct, and the other phase's edge lifts it back by up to 0.1 V before its
+   NMOS pulls it down. The startup bench counted mid-rail crossings and read that bounce as a whole clock (8.6 ns
+   at ss). Edges taken at 20 and 80 % of vdd still read a bounce at ff, 1.98 V, 85 C with high resistors and low
+   capacitors (4.4 ns, from a sag to 1.52 V and a lift to 1.61 V). The bench now takes each edge at 10 or 90 %
+   of vdd and reads 83.3 ns at ss and 50.9 ns at that crossing.

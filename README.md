@@ -33,14 +33,15 @@ comparator has decided, so no pump edge comes before the first decision.
 | vref | input | 1.2 V | reference, gate loads only |
 | en | input | 1.8 V logic | high runs the generator; low stops every block with no bias current and parks the drivers in the phase they held |
 | vpp | output | 3.3 V | regulated rail |
-| ready | output | 1.8 V logic | set at the first detector trip after valid (157 to 201 ns after en rises in the CI run of c21761d), cleared by en low |
+| ready | output | 1.8 V logic | set at the first detector trip after valid (180 to 231 ns after en rises in the CI run of 48bf312), cleared by en low |
 
 ## Drawn pump
 
 The pump core and its four final drivers are drawn by `layout/vpp_pump.tcl`, a Magic script run in batch by
 `make layout`. It places the kit's devices with `magic::gencell` and draws the wiring and wells between them, in
-two halves mirrored about the vertical centre line. From the bottom: the final drivers with their holding pairs
-and the vdd and vss rails, the four 50 pF MIM flying capacitors, and the two switch stages. Each stage has a deep
+two halves mirrored about the vertical centre line. From the bottom: the four phase tracks on metal 2 with
+grounded shields between them, the final drivers with their holding pairs and the vdd and vss rails, the four
+50 pF MIM flying capacitors, and the two switch stages. Each stage has a deep
 n-well that holds only the isolated p-wells of its NMOS switches and selectors, inside an n-tap ring, and each
 PMOS switch sits with its two well selectors in an n-well of its own outside every deep n-well. A substrate
 guard ring surrounds each stage. The parasitic bipolars and well diodes, which Magic does not extract, are the
@@ -53,7 +54,7 @@ merged, which every bench of the generator simulates. signoff matches that netli
 
 ## Results
 
-The figures below come from the CI run of revision 622a2e7 (`.ci/run` on a clean clone, 2026-12-23). Every bench
+The figures below come from the CI run of revision 48bf312 (`.ci/run` on a clean clone, 2026-12-23). Every bench
 that holds the pump simulates the drawn pump as extracted (capacitance only, parallel fingers merged); the other
 blocks are their schematics. The model column gives the model of `vppmodel/`, fitted by the model bench of the
 same run at each corner from its own block decks; the VCO figures of the model are its table at 0 and 3.3 V,
@@ -64,42 +65,42 @@ transistor runs from 10 uA to 2 mA and the curves.
 
 | Row | Limit | tt | ss | ff | model, tt / ss / ff | first landing, tt / ss / ff |
 |---|---|---|---|---|---|---|
-| function (VPP after the ramp) | 3.168 to 3.432 V | 3.268 | 3.265 | 3.279 | 3.266 / 3.256 / 3.277 | 3.269 / 3.262 / 3.278 |
-| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.26 | 2.80 | 0.78 | 1.23 / 3.01 / 0.73 | 1.21 / 2.68 / 0.74 |
-| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.219 | 3.214 | 3.222 | 3.238 / 3.236 / 3.239 | 3.223 / 3.216 / 3.224 |
-| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.325 | 3.307 | 3.329 | 3.293 / 3.275 / 3.312 | 3.310 / 3.310 / 3.332 |
-| ripple at 500 uA | at most 120 mV | 46.6 | 27.0 | 62.7 | 37.0 / 18.9 / 56.3 | 42.5 / 28.9 / 57.3 |
-| efficiency at 200 uA | at least 35 % | 51.5 | 55.8 | 44.7 | 50.6 / 51.1 / 45.7 | 52.8 / 58.4 / 45.9 |
+| function (VPP after the ramp) | 3.168 to 3.432 V | 3.268 | 3.264 | 3.278 | 3.266 / 3.256 / 3.278 | 3.269 / 3.262 / 3.278 |
+| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.27 | 2.94 | 0.80 | 1.27 / 3.18 / 0.75 | 1.21 / 2.68 / 0.74 |
+| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.216 | 3.209 | 3.220 | 3.218 / 3.216 / 3.219 | 3.223 / 3.216 / 3.224 |
+| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.322 | 3.323 | 3.362 | 3.313 / 3.294 / 3.334 | 3.310 / 3.310 / 3.332 |
+| ripple at 500 uA | at most 120 mV | 64.2 | 28.0 | 60.3 | 36.2 / 18.7 / 56.3 | 42.5 / 28.9 / 57.3 |
+| efficiency at 200 uA | at least 35 % | 50.4 | 54.5 | 44.1 | 49.3 / 49.4 / 44.9 | 52.8 / 58.4 / 45.9 |
 | vco_fast, VPP at 0 V | at least 40 MHz | 58.3 | 47.3 | 65.9 | 58.3 / 47.3 / 65.9 | 62.9 / 51.9 / 70.4 |
 | vco_target, VPP at 3.3 V | 15 to 28 MHz | 20.3 | 16.8 | 21.2 | 20.9 / 17.4 / 21.7 | 22.1 / 18.6 / 22.8 |
-| idle supply current, no load | at most 80 uA (tt) | 68.1 |  |  |  | 60.7 |
-| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 1.849 | 1.677 | 2.015 (missed) |  | 2.07 / 1.97 / 2.33 |
+| idle supply current, no load | at most 80 uA (tt) | 68.9 |  |  |  | 60.7 |
+| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 1.826 | 1.688 | 1.994 |  | 2.07 / 1.97 / 2.33 |
 | bias_stability, phase margin by loop break | at least 45 deg | 68.0 | 69.5 | 66.8 |  | 75.8 / 77.9 / 73.8 (follower) |
-| startup, en to the first full pump clock | at most 100 ns | 57.4 | 81.3 | 50.8 |  | 56.0 / 82.5 / 37.8 |
-| model_ramp, model ramp against transistors | at most 15 % | 1.9 | 7.6 | 6.4 | (this row) | no model |
-| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.506 |  |  |  | 0.472 |
-| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.965 |  |  |  | 0.946 |
+| startup, en to the first full pump clock | at most 100 ns | 58.9 | 83.3 | 52.0 |  | 56.0 / 82.5 / 37.8 |
+| model_ramp, model ramp against transistors | at most 15 % | 0.3 | 8.2 | 5.6 | (this row) | no model |
+| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.530 |  |  |  | 0.472 |
+| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 0.999 |  |  |  | 0.946 |
 
 The project's own rows hold too, in the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| pump current at 3.3 V on an 18 MHz clock | at least 500 uA | 1508 | 879 | 2134 |
-| largest voltage on a 5 V device | at most 5.5 V | 3.14 | 3.61 | 3.22 |
-| mean substrate current, ramp at 10 uA | at most 5 uA | 0.17 | 0.16 | 0.59 |
+| pump current at 3.3 V on an 18 MHz clock | at least 500 uA | 1508 | 879 | 2135 |
+| largest voltage on a 5 V device | at most 5.5 V | 3.21 | 3.65 | 3.29 |
+| mean substrate current, ramp at 10 uA | at most 5 uA | 0.15 | 0.18 | 0.49 |
 | mean substrate current, parked with 500 uA | at most 1 uA | 0.015 | 0.022 | 0.010 |
-| mean substrate current, clocked into a shorted VPP | at most 10 uA | 0.19 | 0.0413 | 1.69 |
+| mean substrate current, clocked into a shorted VPP | at most 10 uA | 0.22 | 0.036 | 1.70 |
 | divider trip point | 3.25 to 3.265 V | 3.2572 | 3.2572 | 3.2572 |
-| smallest dead time of a final driver | at least 0.3 ns | 0.79 | 1.13 | 0.65 |
+| smallest dead time of a final driver | at least 0.3 ns | 1.34 | 1.89 | 1.09 |
 | driver edges from en rising to valid | none | 0 | 0 | 0 |
-| VPP peak after en rises, preset at 3.26 and 3.33 V | at most 3.432 V | 3.330 | 3.330 | 3.337 |
+| VPP peak after en rises, preset at 3.26 and 3.33 V | at most 3.432 V | 3.330 | 3.330 | 3.330 |
 | driver edges from en falling to valid after en rises again | none | 0 | 0 | 0 |
-| VPP peak over a stop on phase 2, 1 us with en low, en high again | at most 3.432 V | 3.335 | 3.302 | 3.376 |
+| VPP peak over a stop on phase 2, 1 us with en low, en high again | at most 3.432 V | 3.345 | 3.306 | 3.319 |
 
 ready_latch, ready_low, phase_held and other_phase hold at every corner. In `signoff/vpp_pump.toml` the drawn
 pump passes DRC in the kit's KLayout deck and in Magic's rules, LVS matches, and the extracted capacitance of the
-mirrored nodes agrees within 0.018 % (d1a and d1b 2766.2 fF, d2a and d2b 2767.4 fF, s1a 2499.0 and s1b
-2498.6 fF, s2a 2521.2 and s2b 2520.8 fF). Its area is 284,800 um2. Corners are tt (1.8 V, 27 C), ss (1.62 V,
+mirrored nodes agrees within 0.018 % (d1a and d1b 2766.2 fF, d2a and d2b 2767.4 fF, s1a 2499.4 and s1b
+2499.0 fF, s2a 2521.6 and s2b 2521.2 fF). Its area is 290,750 um2. Corners are tt (1.8 V, 27 C), ss (1.62 V,
 -20 C, resistors high, capacitors low) and ff (1.98 V, 85 C, resistors low, capacitors high). The six crossings
 of the specification's ranges are in `doc/crossings.rst`. What is still open, with its reason, is listed in
 `signoff/pending`.
@@ -132,9 +133,10 @@ make check
 `signoff run signoff/vpp.toml` and, beside it on one core, `signoff run signoff/vpp_pump.toml`, both whole,
 and then the measurement tests under pytest. Above four cores the generator's configuration takes three
 quarters of them (`SIGNOFF_CORES` sets another count), since on this machine eight ngspice runs side by side
-each took 40 % more CPU time than one alone. The CI run of revision 622a2e7 took 1765 s and 167 CPU minutes
-on 8 cores; this machine's own speed varied by up to 1.7 times over the day, and a run of revision 6e9556e,
-before the pump's configuration simulated the merged extraction, took 2118 s and 208 CPU minutes. `signoff` is a tool this project needs: it is installed on the
+each took 40 % more CPU time than one alone. The CI run of revision 48bf312 took 924 s and 83 CPU minutes on
+8 cores, while a reference run (regulation at ss and 500 uA, alone) took 38 CPU seconds. The same reference
+has taken up to 70 CPU seconds at other times of day, so a slow hour can bring the run near 28 minutes and 155
+CPU minutes. `signoff` is a tool this project needs: it is installed on the
 development machines and is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` runs the
 same command in a clean home and prints the pending list first.
