@@ -72,7 +72,7 @@ CI (see Crossings).
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of revision 48bf312 (``.ci/run`` on a clean clone, 2026-12-23), at the
+The figures below come from the CI run of revision 833809c (``.ci/run`` on a clean clone, 2026-12-24), at the
 three corners. Every bench that holds the pump simulates the drawn pump as extracted (capacitance only, parallel
 fingers merged) beside the other blocks' schematics; a figure marked schematic comes from a block bench without
 the pump. min and max are the extremes over the corners, with the corner that gave them. The VPP window rows
@@ -92,7 +92,7 @@ take the worst of their two loads at each corner.
      - Source
    * - VPP after the ramp (function)
      - 1 nF, 200 uA
-     - 3.264 (ss)
+     - 3.265 (ss)
      - 3.268
      - 3.278 (ff)
      - V
@@ -108,7 +108,7 @@ take the worst of their two loads at each corner.
      - extracted pump
    * - VPP low, mean less 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.209 (ss)
+     - 3.210 (ss)
      - 3.216
      - 3.220 (ff)
      - V
@@ -116,7 +116,7 @@ take the worst of their two loads at each corner.
      - extracted pump
    * - VPP high, mean plus 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.322 (tt)
+     - 3.322 (ss)
      - 3.322
      - 3.362 (ff)
      - V
@@ -124,9 +124,9 @@ take the worst of their two loads at each corner.
      - extracted pump
    * - Ripple, peak to peak
      - 500 uA
-     - 28.0 (ss)
-     - 64.2
-     - 64.2 (tt)
+     - 28.1 (ss)
+     - 63.3
+     - 63.3 (tt)
      - mV
      - at most 120
      - extracted pump
@@ -164,8 +164,8 @@ take the worst of their two loads at each corner.
      - schematic
    * - Start-up, en to the first full pump clock
      - VPP at 0 V
-     - 52.0 (ff)
-     - 58.9
+     - 52.1 (ff)
+     - 59.3
      - 83.3 (ss)
      - ns
      - at most 100
@@ -196,7 +196,7 @@ take the worst of their two loads at each corner.
      - schematic
    * - Largest voltage on a 1.8 V device
      - ramp at 10 uA into regulation
-     - 1.688 (ss)
+     - 1.689 (ss)
      - 1.826
      - 1.994 (ff)
      - V
@@ -253,20 +253,21 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp energy against a fixed 20 MHz clock
      - 
      -
-     - 0.999
+     - 1.0004 (missed)
      -
      - 
      - at most 1.0 (tt)
      - extracted pump
 
-Every row is met at the three corners. stress_1v8 holds at 1.994 V at ff, and at one crossing of the
-specification's ranges it is still missed (see Crossings). The pump's locked row runs on the same netlists in a
-project row of the generator (the pump current above), since signoff cannot judge a bench that holds the
-schematic-only well cell against a drawn configuration.
+Every row is met at the three corners but the stretch energy row, which gates nothing and read 1.0004 (0.965
+before the clock generator's longer dead time; see the README). stress_1v8 holds at 1.994 V at ff, and at one
+crossing of the specification's ranges it is still missed (see Crossings). The pump's locked row runs on the
+same netlists in a project row of the generator (the pump current above), since signoff cannot judge a bench
+that holds the schematic-only well cell against a drawn configuration.
 
 The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: the CI run of
-revision 48bf312 read 64.2 mV, that of revision 622a2e7, before the clock generator was reworked, read 46.6 mV,
-and a run of revision 461b1e5, whose extraction listed the same capacitors in another order, read 61.2 mV.
+revision 833809c read 63.3 mV (64.2 mV in that of 48bf312, the same circuits), that of revision 622a2e7,
+before the clock generator was reworked, read 46.6 mV, and a run of revision 461b1e5, whose extraction listed the same capacitors in another order, read 61.2 mV.
 Mismatch samples at tt fell in both modes (46 to 64 mV in the run of 622a2e7). Both are well within the limit, and the ripple row takes its worst corner.
 
 Enable and ready timing
@@ -289,7 +290,7 @@ en rising to valid, VPP at 0 V                   2.6 ns       3.8 ns       2.2 n
 driver edges from en rising to valid             0            0            0
 driver edges from en falling to valid again      0            0            0
 VPP peak after en rises, preset 3.26 and 3.33 V  3.330 V      3.330 V      3.330 V
-en rising to the first full pump clock           58.9 ns      83.3 ns      52.0 ns
+en rising to the first full pump clock           59.3 ns      83.3 ns      52.1 ns
 ================================================ ============ ============ ============
 
 ready stays low after en rises with VPP at 0 V until the first trip, and is set at that trip at every corner.
@@ -308,7 +309,7 @@ generator edge by edge, so its ramp, ripple and efficiency are measured by the s
 runs.
 
 Every parameter is fitted at the corner by the model bench in each CI run, and the bench compares the model's ramp
-with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 48bf312 the
+with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 833809c the
 model's ramp was 1.266, 3.178 and 0.751 us at tt, ss and ff against 1.270, 2.936 and 0.796 us on transistors
 (errors of -0.3, +8.2 and -5.6 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the
 model's decks read 16.8 % at ss, so the decks keep their longer sweeps.
@@ -416,7 +417,7 @@ The model's VPP spread is its limit cycle less or plus three times the sigma of 
 table below sets it beside the 8-sample mismatch rows of the CI run of revision 622a2e7 (the worse of 10 and
 500 uA at each corner), with the model fitted from the ``make compare`` runs of revision 8d94ec1, whose circuits
 are those of that CI run (the clock generator and the comparator changed afterwards, and the comparison was not
-run again on revision 48bf312); ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
+run again on revision 833809c); ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
 wrote it.
 
 ======  ==================  ===================

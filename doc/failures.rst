@@ -338,3 +338,11 @@ First full clock read from a bounce
    at ss). Edges taken at 20 and 80 % of vdd still read a bounce at ff, 1.98 V, 85 C with high resistors and low
    capacitors (4.4 ns, from a sag to 1.52 V and a lift to 1.61 V). The bench now takes each edge at 10 or 90 %
    of vdd and reads 83.3 ns at ss and 50.9 ns at that crossing.
+
+Ramp energy against the fixed clock
+   The stretch row on ramp energy against a fixed 20 MHz clock read 0.965 before the clock generator was reworked
+   against device stress, and 0.999 and 1.0004 in two CI runs of the same circuits after it (revisions 48bf312
+   and 833809c), against at most 1.0. The dead time grew from 0.79 to 1.34 ns at tt, and in every dead time both
+   halves of each driver's holding pair conduct, which costs more over the fast VCO's many ramp cycles than on
+   the fixed clock. The row gates nothing and is left as measured. Shortening the dead time again would undo the
+   capacitors that keep the predriver nodes within the rails.
