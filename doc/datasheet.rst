@@ -267,8 +267,9 @@ that holds the schematic-only well cell against a drawn configuration.
 
 The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: the CI run of
 revision 833809c read 63.3 mV (64.2 mV in that of 48bf312, the same circuits), that of revision 622a2e7,
-before the clock generator was reworked, read 46.6 mV, and a run of revision 461b1e5, whose extraction listed the same capacitors in another order, read 61.2 mV.
-Mismatch samples at tt fell in both modes (46 to 64 mV in the run of 622a2e7). Both are well within the limit, and the ripple row takes its worst corner.
+before the clock generator was reworked, read 46.6 mV, and a run of revision 461b1e5, whose extraction listed
+the same capacitors in another order, read 61.2 mV. Mismatch samples at tt fell in both modes (46 to 64 mV in
+the run of 622a2e7). Both are well within the limit, and the ripple row takes its worst corner.
 
 Enable and ready timing
 -----------------------
