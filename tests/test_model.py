@@ -1,9 +1,11 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from vppmodel import Detector, Generator, ModelError, Overhead, Pump, Vco
+from vppmodel.generator import RESTART_S
 
 # block laws
 
@@ -74,15 +76,34 @@ def test_vco_fit_averages_noisy_points():
     assert vco.fit_error == pytest.approx(0.01, rel=0.1)
 
 
+def detector_deck(trips, releases, delay, overdrive, slope=0.2e6, finals=(3.262, 3.272, 3.29, 3.32)):
+    """What the detector deck reads from copies that follow the model's laws exactly."""
+    trips, releases = np.asarray(trips), np.asarray(releases)
+    stops = (trips + slope * delay, np.full(len(trips), slope))
+    starts = (releases - slope * delay, np.full(len(trips), -slope))
+    packets = []
+    for copy, trip in enumerate(trips):
+        for k, final in enumerate(finals):
+            begin, before, tau = 2e-6 + k * 0.25e-6, 3.225, 8e-9
+            if final - trip >= 5e-3:
+                crossing = begin - tau * math.log(1 - (trip - before) / (final - before))
+                packets.append((copy, begin, before, final, tau, crossing + delay + overdrive / (final - trip)))
+    return stops, starts, packets
+
+
 def test_detector_fit():
     offsets = np.array([-6e-3, 2e-3, 4e-3, -1e-3, 1e-3])
-    rise = 3.257 + offsets
-    detector = Detector.fit(rise, rise - 0.014, [10e-9, 12e-9, 14e-9, 11e-9, 13e-9], 45e-9)
+    trips = 3.257 + offsets
+    detector = Detector.fit(*detector_deck(trips, trips - 0.014, 8e-9, 150e-12), 45e-9)
     assert detector.trip_v == pytest.approx(3.257)
     assert detector.hysteresis_v == pytest.approx(0.014)
-    assert detector.delay_s == pytest.approx(12e-9)
+    assert detector.delay_s == pytest.approx(8e-9)
+    assert detector.overdrive_vs == pytest.approx(150e-12)
     assert detector.sigma_v == pytest.approx(np.std(offsets, ddof=1))
     assert detector.start_s == 45e-9
+    assert [trip for trip, _ in detector.copies] == pytest.approx(list(trips))
+    # 8 ns and 150 mV ns a volt of overdrive give 18 ns at 15 mV past the trip
+    assert detector.stop_delay(15e-3) == pytest.approx(18e-9)
 
 
 def test_overhead_fit():
@@ -154,11 +175,14 @@ def test_vco_table_must_rise():
 
 def test_detector_fit_rejects_bad_copies():
     with pytest.raises(ModelError, match="at least 3"):
-        Detector.fit([3.25, 3.26], [3.24, 3.25], [10e-9, 10e-9], 40e-9)
-    with pytest.raises(ModelError, match="copy 1 falls at 3.27"):
-        Detector.fit([3.25, 3.26, 3.255], [3.24, 3.27, 3.24], [10e-9], 40e-9)
-    with pytest.raises(ModelError, match="differ in length"):
-        Detector.fit([3.25, 3.26, 3.255], [3.24, 3.25], [10e-9], 40e-9)
+        Detector.fit(*detector_deck([3.25, 3.26], [3.24, 3.25], 8e-9, 150e-12), 40e-9)
+    with pytest.raises(ModelError, match="copy 1 restarts at 3.27"):
+        Detector.fit(*detector_deck([3.25, 3.26, 3.255], [3.24, 3.27, 3.24], 8e-9, 150e-12), 40e-9)
+    stops, starts, packets = detector_deck([3.25, 3.26, 3.255], [3.24, 3.25, 3.24], 8e-9, 150e-12)
+    with pytest.raises(ModelError, match="3 copies stopped and 2 restarted"):
+        Detector.fit(stops, (starts[0][:2], starts[1][:2]), packets, 40e-9)
+    with pytest.raises(ModelError, match="packets ended past"):
+        Detector.fit(stops, starts, packets[:2], 40e-9)
 
 
 def test_overhead_fit_needs_two_frequencies():
@@ -275,6 +299,48 @@ def test_a_load_beyond_the_pump_gives_settled_figures():
     assert figures["vpp_min_v"] == pytest.approx(3.0, abs=1e-4)
     assert figures["ripple_mv"] == pytest.approx(50, rel=1e-3)
     assert figures["efficiency_pct"] == pytest.approx(100 * figures["vpp_mean_v"] / 3.6, rel=1e-3)
+
+
+def test_a_burst_of_known_packets_gives_its_ripple_by_hand():
+    # 5 mV packets every 10 ns and a 25 ns delay: the packet that crosses the trip and the two edges inside the
+    # delay make three packets a burst, and the 10 uA load takes 0.1 mV between them, so the ripple is
+    # 3 x 5 mV - 2 x 0.1 mV, whatever the hysteresis
+    gen = generator(cut_off_pump(10e-12, 0.5), 50e6, trip=3.3, hysteresis=0.002, delay=25e-9)
+    figures = gen.regulation(10e-6)
+    assert figures["ripple_mv"] == pytest.approx(14.8, abs=1e-6)
+    # run rises one delay after VPP falls through the release, and VPP droops until the first packet
+    assert figures["vpp_min_v"] == pytest.approx(3.3 - 0.002 - 10e-6 * (25e-9 + RESTART_S) / C_LOAD, abs=1e-12)
+
+
+def test_a_ring_restart_adds_its_droop_and_a_stage_delay_lets_a_held_edge_through():
+    base = generator(cut_off_pump(10e-12, 0.5), 50e6, trip=3.3, hysteresis=0.002, delay=25e-9)
+    # the first edge 1.5 half periods after run rises: 15 ns more droop at 100 uA
+    slow = replace(base, vco=Vco([0.0, 5.0], [50e6, 50e6], restart_halves=1.5))
+    assert slow.regulation(100e-6)["vpp_min_v"] == pytest.approx(
+        base.regulation(100e-6)["vpp_min_v"] - 100e-6 * (15e-9 - RESTART_S) / C_LOAD, abs=1e-12)
+    # an edge due within 0.6 of a half period after run falls reaches the ring's output, is held by the clock
+    # generator, and its packet lands at the instant run rises again
+    def packets_at_run_rise(gen):
+        wave = gen.run(100e-6, 3e-6, vpp0_v=3.29)
+        time, vpp, run = wave["time"], wave["vpp"], wave["run"]
+        rises = time[np.flatnonzero((run[:-1] < 0.5) & (run[1:] > 0.5)) + 1]
+        jumps = time[np.flatnonzero(np.diff(vpp) > 4e-3) + 1]
+        return len(np.intersect1d(rises[rises > 0.2e-6], jumps))
+
+    held = replace(base, vco=Vco([0.0, 5.0], [50e6, 50e6], restart_halves=1.5, gate_halves=0.6))
+    assert packets_at_run_rise(slow) == 0
+    assert packets_at_run_rise(held) >= 3
+
+
+def test_a_spread_of_the_trip_alone_gives_three_of_its_sigma():
+    offsets = np.array([-4e-3, -1e-3, 0.0, 2e-3, 3e-3])
+    gen = generator(cut_off_pump(10e-12, 0.5), 50e6, trip=3.3, hysteresis=0.002, delay=25e-9)
+    copies = tuple((3.3 + offset, 3.3 + offset - 0.002) for offset in offsets)
+    spread = replace(gen, detector=replace(gen.detector, copies=copies)).spread(200e-6)
+    figures = gen.regulation(200e-6)
+    sigma = np.std(offsets, ddof=1)
+    assert spread["vpp_low_v"] == pytest.approx(figures["vpp_min_v"] - 3 * sigma, abs=1e-6)
+    assert spread["vpp_high_v"] == pytest.approx(figures["vpp_max_v"] + 3 * sigma, abs=1e-6)
 
 
 def test_spread_widens_the_ripple_by_three_sigma():

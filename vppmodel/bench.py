@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,10 @@ RAMP_EN_S = 100e-9
 RAMP_LOAD_A = 200e-6
 RAMP_FINAL_S = 1e-6
 LOADS_A = (10e-6, 200e-6, 500e-6, 1e-3, 2e-3)
+SPREAD_LOADS_A = (10e-6, 500e-6)
+# run stops the VCO's five-stage ring at its first stage, so an edge already past it still reaches clk up to
+# one stage delay, a fifth of a half period, after run falls
+RING_STAGES = 5
 
 FAILED = re.compile(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open")
 
@@ -72,25 +77,26 @@ def simulate_blocks(folder, vdd_v):
 def fit(folder, vdd_v):
     """The generator's model from the block results in folder."""
     swept = vco_points(folder / "vco", vdd_v, VCO_EN_S)
-    vco = Vco.fit(swept["vpp_v"], swept["f_hz"])
+    vco = Vco.fit(swept["vpp_v"], swept["f_hz"], restart_halves=swept["restart_halves"], gate_halves=1 / RING_STAGES)
 
     found = detector_points(folder / "detector", vdd_v)
     start_s = max(found["valid_s"], swept["first_clock_s"])
-    detector = Detector.fit(found["trips_rise_v"], found["trips_fall_v"], found["delays_s"], start_s)
+    detector = Detector.fit(found["stops"], found["starts"], found["packets"], start_s)
 
     runs = sorted(folder.glob("pump_*mhz"))
     if not runs:
         raise ModelError(f"pump block result: no pump run in {folder}")
     points = [pump_points(run) for run in runs]
-    joined = {name: np.concatenate([p[name] for p in points]) for name in points[0]}
+    joined = {name: np.concatenate([p[name] for p in points]) for name in ("f_hz", "vpp_v", "ipump_a", "isupply_a")}
     pump = Pump.fit(joined["f_hz"], joined["vpp_v"], joined["ipump_a"], joined["isupply_a"], 0.0, C_FLY_F)
+    pump = replace(pump, parked_supply_a=float(np.mean([p["parked_supply_a"] for p in points])))
 
     # clock generator charge per cycle, a line through the origin over the pump runs
     clock_f = np.array([p["f_hz"][0] for p in points])
     clock_i = np.array([p["iclock_a"].mean() for p in points])
     clock_q_c = float(np.dot(clock_f, clock_i) / np.dot(clock_f, clock_f))
     overhead = Overhead.fit(swept["f_hz"], swept["isupply_a"], clock_q_c, found["comparator_a"],
-                            found["divider_a_per_v"])
+                            found["divider_a_per_v"], swept["stopped_a"])
     return Generator(pump, vco, detector, overhead, vdd_v), found
 
 
@@ -117,16 +123,19 @@ def main():
     print(f"ramp_error_pct = {abs(error_pct):.4g}")
     print(f"ramp_error_signed_pct = {error_pct:.4g}")
 
-    # beyond the row: the model's limit cycle from 10 uA to 2 mA, and the spread from mismatch
+    # beyond the row: the model's limit cycle from 10 uA to 2 mA, and the spread over the detector's copies at
+    # the loads of the rows vpp_low and vpp_high
     for load_a in LOADS_A:
         name = f"{load_a * 1e6:.0f}ua"
         figures = generator.regulation(load_a)
-        spread = generator.spread(load_a)
         print(f"vpp_min_v_{name} = {figures['vpp_min_v']:.5g}")
         print(f"vpp_max_v_{name} = {figures['vpp_max_v']:.5g}")
         print(f"ripple_mv_{name} = {figures['ripple_mv']:.4g}")
         print(f"efficiency_pct_{name} = {figures['efficiency_pct']:.4g}")
         print(f"cycles_{name} = {figures['cycles']:.0f}")
+    for load_a in SPREAD_LOADS_A:
+        name = f"{load_a * 1e6:.0f}ua"
+        spread = generator.spread(load_a)
         print(f"vpp_low_v_{name} = {spread['vpp_low_v']:.5g}")
         print(f"vpp_high_v_{name} = {spread['vpp_high_v']:.5g}")
 
@@ -139,17 +148,21 @@ def main():
     print(f"pump_tau_ns = {pump.tau_s * 1e9:.5g}")
     print(f"pump_supply_ratio = {pump.supply_ratio:.5g}")
     print(f"pump_q_loss_pc = {pump.q_loss_c * 1e12:.5g}")
+    print(f"pump_parked_ua = {pump.parked_supply_a * 1e6:.4g}")
     print(f"pump_fit_error_pct = {pump.fit_error * 100:.4g}")
     print(f"vco_f_vpp0_mhz = {float(vco.frequency(0.0)) / 1e6:.5g}")
     print(f"vco_f_target_mhz = {float(vco.frequency(3.3)) / 1e6:.5g}")
+    print(f"vco_restart_halves = {vco.restart_halves:.4g}")
     print(f"vco_fit_error_pct = {vco.fit_error * 100:.4g}")
     print(f"detector_trip_v = {detector.trip_v:.5g}")
     print(f"detector_hysteresis_mv = {detector.hysteresis_v * 1e3:.4g}")
     print(f"detector_delay_ns = {detector.delay_s * 1e9:.4g}")
+    print(f"detector_overdrive_mv_ns = {detector.overdrive_vs * 1e12:.4g}")
     print(f"detector_sigma_mv = {detector.sigma_v * 1e3:.4g}")
     print(f"detector_start_ns = {detector.start_s * 1e9:.4g}")
     print(f"detector_valid_ns = {found['valid_s'] * 1e9:.4g}")
     print(f"overhead_static_ua = {overhead.static_a * 1e6:.4g}")
+    print(f"overhead_running_ua = {overhead.running_a * 1e6:.4g}")
     print(f"overhead_q_cycle_pc = {overhead.q_cycle_c * 1e12:.4g}")
     print(f"overhead_divider_ua_per_v = {overhead.divider_a_per_v * 1e6:.4g}")
     return 0

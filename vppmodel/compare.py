@@ -19,10 +19,11 @@ from vppmeas.figures import efficiency, mean_over
 from vppmeas.waveform import MeasurementError, read_meta, read_waveform
 
 from . import ModelError
-from .bench import RAMP_EN_S, RAMP_LOAD_A, fit
+from .bench import RAMP_EN_S, RAMP_LOAD_A, SPREAD_LOADS_A, fit
 
 CORNERS = ("tt", "ss", "ff")
 REGULATION_RULE = "======  =======  ===============  ===============  ===============  ===============  ========="
+SPREAD_RULE = "======  =====  ==================  =================="
 LOADS_A = (10e-6, 200e-6, 500e-6, 1e-3, 2e-3)
 FIGURES = ("vpp_min_v", "vpp_max_v", "ripple_mv", "efficiency_pct")
 COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
@@ -76,15 +77,18 @@ def model_corner(runs, corner):
 
 
 def ci_spread(path):
-    """vpp_low and vpp_high of the sign-off run, the worst of its loads, by corner."""
+    """vpp_low and vpp_high of the sign-off run by corner and load: the sample mean less and plus 3 sigma."""
     spread = {}
     with open(path, newline="") as table:
         for row in csv.DictReader(table):
             if row["row"] in ("vpp_low", "vpp_high"):
-                corner = row["where"].split()[0]
-                spread.setdefault(corner, {}).setdefault(row["row"], []).append(float(row["value"]))
-    return {corner: {"vpp_low_v": min(rows["vpp_low"]), "vpp_high_v": max(rows["vpp_high"])}
-            for corner, rows in spread.items() if {"vpp_low", "vpp_high"} <= rows.keys()}
+                where = re.match(r"(\w+) iload=(\S+),", row["where"])
+                if not where:
+                    raise ModelError(f"{path}: cannot read the corner and load of '{row['where']}'")
+                key = (where[1], float(where[2]))
+                spread.setdefault(key, {}).setdefault(row["row"], []).append(float(row["value"]))
+    return {key: {"vpp_low_v": min(rows["vpp_low"]), "vpp_high_v": max(rows["vpp_high"])}
+            for key, rows in spread.items() if {"vpp_low", "vpp_high"} <= rows.keys()}
 
 
 def table(runs, models, ci):
@@ -113,18 +117,18 @@ def table(runs, models, ci):
               "no cycle: t where the transistors, m where the model, hold no limit cycle at that load, so the "
               f"figures are those of the last {SETTLED_WINDOW_S * 1e6:g} us of the run.", ""]
     if ci:
-        lines += ["VPP spread, 8 mismatch samples against the model's 3 sigma (V)", "",
-                  "======  ==================  ==================",
-                  "corner  low, samples/model  high, samples/model",
-                  "======  ==================  =================="]
+        lines += ["VPP window over mismatch, 8 samples against the model's copies (V)", "",
+                  SPREAD_RULE, "corner  load   low, samples/model  high, samples/model", SPREAD_RULE]
         for corner in CORNERS:
-            model = [models[corner].spread(load_a) for load_a in (10e-6, 500e-6)]
-            low, high = min(m["vpp_low_v"] for m in model), max(m["vpp_high_v"] for m in model)
-            found = ci.get(corner)
-            if not found:
-                raise ModelError(f"the sign-off values hold no vpp_low and vpp_high at {corner}")
-            lines.append(f"{corner:<6}  {found['vpp_low_v']:.3f} / {low:.3f}       {found['vpp_high_v']:.3f} / {high:.3f}")
-        lines += ["======  ==================  ==================", ""]
+            for load_a in SPREAD_LOADS_A:
+                found = ci.get((corner, load_a))
+                if not found:
+                    raise ModelError(f"the sign-off values hold no vpp_low and vpp_high at {corner} and "
+                                     f"{load_a * 1e6:g} uA")
+                model = models[corner].spread(load_a)
+                lines.append(f"{corner:<6}  {load_a * 1e6:<3.0f}uA  {found['vpp_low_v']:.3f} / {model['vpp_low_v']:.3f}"
+                             f"       {found['vpp_high_v']:.3f} / {model['vpp_high_v']:.3f}")
+        lines += [SPREAD_RULE, ""]
     return "\n".join(lines)
 
 

@@ -2,7 +2,7 @@
 
 import math
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -22,6 +22,10 @@ STOPPED_STEP_S = 1e-9
 # The first edge of a burst comes this long after run rises, not at the same instant, so that a window
 # opened or closed on a rising edge of run reads VPP and idd from before that edge.
 RESTART_S = 1e-12
+
+# a packet in flight is stepped in this many steps a settling time constant, until this many have passed
+PACKET_STEPS = 16
+SETTLED_TAUS = 8
 
 # regulation runs
 EN_S = 100e-9
@@ -71,10 +75,21 @@ class Generator:
         return {name: value if name == "cycles" else float(value) for name, value in figures.items()}
 
     def spread(self, i_load_a, cycles=8, settle_s=2e-6):
-        """The VPP window with 3 sigma of detector mismatch on either side of the ripple."""
-        figures = self.regulation(i_load_a, cycles, settle_s)
-        margin = 3 * self.detector.sigma_v
-        return {"vpp_low_v": figures["vpp_min_v"] - margin, "vpp_high_v": figures["vpp_max_v"] + margin}
+        """The VPP window over mismatch, taken as the sample rows take it: each of the detector's copies runs its
+        own limit cycle, and the window is the mean of their lowest VPP less three standard deviations and the
+        mean of their highest plus three. A detector without copies spreads its limit cycle by its own sigma."""
+        if not self.detector.copies:
+            figures = self.regulation(i_load_a, cycles, settle_s)
+            margin = 3 * self.detector.sigma_v
+            return {"vpp_low_v": figures["vpp_min_v"] - margin, "vpp_high_v": figures["vpp_max_v"] + margin}
+        if len(self.detector.copies) < 2:
+            raise ModelError("model spread: one detector copy has no sigma")
+        runs = [replace(self, detector=self.detector.copy(trip, release)).regulation(i_load_a, cycles, settle_s)
+                for trip, release in self.detector.copies]
+        lowest = np.array([figures["vpp_min_v"] for figures in runs])
+        highest = np.array([figures["vpp_max_v"] for figures in runs])
+        return {"vpp_low_v": float(lowest.mean() - 3 * lowest.std(ddof=1)),
+                "vpp_high_v": float(highest.mean() + 3 * highest.std(ddof=1))}
 
     def _settled(self, wave, clock_edges):
         if len(clock_edges) < 2 * SETTLED_PERIODS + 2:
@@ -109,82 +124,139 @@ class Generator:
         en_s = number("generator", "en_s", en_s)
         c_load = number("generator", "c_load_f", self.c_load_f, low=1e-18)
         clock_s = en_s + detector.start_s
+        packet_step = pump.tau_s / PACKET_STEPS
 
         def sink(vpp):
             return i_load * -math.expm1(-max(vpp, 0.0) / SINK_FADE_V)
 
+        def above_trip(vpp):
+            return vpp + flight / c_load - detector.trip_v
+
         t, v = 0.0, float(vpp0_v)
-        enabled, vpp_low, run, high_since, risen = False, 0, 0, math.inf, 0
+        enabled, pumping, run, high_since, risen = False, 0, 0, math.inf, 0
         pending = deque()
         next_edge = math.inf
+        # the charge of the last packet not yet in VPP, and the upward crossing of the trip that awaits its stop
+        flight, last_edge, held, gate_s = 0.0, -math.inf, False, math.inf
+        crossed, overdrive, stop_s = None, 0.0, math.inf
         static_a, spread_a, spread_end = 0.0, 0.0, 0.0
         samples = [(t, v, run, sink(v), 0.0)]
         clock_edges = []
         stalled = False
 
+        def supply(spreading):
+            parked = pump.parked_supply_a if enabled and not run else 0.0
+            return static_a + parked + (spread_a if spreading else 0.0)
+
         def record():
-            sample = (t, v, run, sink(v), static_a + (spread_a if t < spread_end else 0.0))
+            sample = (t, v, run, sink(v), supply(t < spread_end))
             if sample != samples[-1]:
                 samples.append(sample)
 
+        def launch(v, flight, last_edge, spread_a, spread_end):
+            """A packet of the law at this VPP and clock; the rest of the last one is lost as the switches turn,
+            and its supply charge is spread over the half period."""
+            nonlocal crossed, overdrive, stop_s
+            f = vco.frequency(v)
+            half = 0.5 / f
+            charge = (pump.supply_current(f, v) + overhead.supply_current(f, True) - overhead.static_a) * half
+            if spread_end > t:
+                charge += spread_a * (spread_end - t)
+            if pump.tau_s > 0:
+                flight, last_edge = pump.transfer(v), t
+            else:
+                step = pump.packet(f, v) / c_load
+                if pumping and crossed is None and v < detector.trip_v <= v + step:
+                    crossed = t
+                v += step
+            if crossed is not None and v + flight / c_load - detector.trip_v > overdrive:
+                overdrive = v + flight / c_load - detector.trip_v
+                stop_s = max(t, crossed + detector.stop_delay(overdrive))
+            return v, flight, last_edge, charge / half, t + half
+
         while t < t_stop:
-            target = min(t_stop, next_edge, pending[0][0] if pending else math.inf)
+            target = min(t_stop, next_edge, pending[0][0] if pending else math.inf, stop_s)
             if not enabled:
                 target = min(target, en_s)
             if spread_end > t:
                 target = min(target, spread_end)
-            if next_edge == math.inf:
+            if flight > 0 and t - last_edge < SETTLED_TAUS * pump.tau_s:
+                target = min(target, t + packet_step)
+            elif next_edge == math.inf:
                 target = min(target, t + STOPPED_STEP_S)
 
-            # load and divider, and the release crossing on the way down
-            v_next = v - (sink(v) + overhead.vpp_load(v)) * (target - t) / c_load
-            released = enabled and not vpp_low and v_next < detector.release_v
+            # packet in flight, load and divider
+            step = target - t
+            landed = flight * -math.expm1(-step / pump.tau_s) if flight > 0 else 0.0
+            flight -= landed
+            v_next = v + (landed - (sink(v) + overhead.vpp_load(v)) * step) / c_load
+
+            # the release crossing on the way down decides at once; an upward crossing of the trip while pumping
+            # stops the clock after the delay that the overdrive the packet will reach sets, unless VPP falls back
+            released = enabled and not pumping and v_next < detector.release_v <= v
             if released:
-                target = t + (v - detector.release_v) / (v - v_next) * (target - t)
-                v_next = detector.release_v
+                released_s = t + (v - detector.release_v) / (v - v_next) * step
+            if enabled and pumping and crossed is None and v < detector.trip_v <= v_next:
+                crossed = t + (detector.trip_v - v) / (v_next - v) * step
             t, v = target, v_next
-            samples.append((t, v, run, sink(v), static_a + (spread_a if t <= spread_end else 0.0)))
+            if crossed is not None:
+                if v < detector.trip_v and t < stop_s - detector.delay_s:
+                    crossed, overdrive, stop_s = None, 0.0, math.inf
+                elif above_trip(v) > overdrive:
+                    overdrive = above_trip(v)
+                    stop_s = max(t, crossed + detector.stop_delay(overdrive))
+            samples.append((t, v, run, sink(v), supply(t <= spread_end)))
 
             if released:
-                vpp_low = 1
-                pending.append((t + detector.delay_s, 1))
+                pumping = 1
+                pending.append((released_s + detector.delay_s, 1))
+            if crossed is not None and t >= stop_s:
+                pumping = 0
+                pending.append((stop_s, 0))
+                crossed, overdrive, stop_s = None, 0.0, math.inf
             if not enabled and t >= en_s:
                 enabled, static_a = True, overhead.supply_current(0.0, False)
-                vpp_low = run = int(v < detector.trip_v)
+                pumping = run = int(v < detector.trip_v)
                 if run:
                     next_edge, high_since = clock_s, t
 
-            # run changes first, so no edge comes at the instant run falls
+            # run changes first, so an edge at the instant run falls is held by the clock generator
             while True:
                 while pending and pending[0][0] <= t:
                     run = pending.popleft()[1]
                     if run:
-                        next_edge, high_since = max(t + RESTART_S, clock_s), t
+                        restart = max(RESTART_S, vco.restart_halves / (2 * vco.frequency(v)))
+                        next_edge, high_since = max(t + restart, clock_s), t
+                        if held:
+                            held = False
+                            v, flight, last_edge, spread_a, spread_end = launch(v, flight, last_edge, spread_a,
+                                                                                spread_end)
                         if t >= watch_s:
                             risen += 1
                             if risen >= rises:
                                 t_stop = min(t_stop, t + STOPPED_STEP_S)
                     else:
-                        next_edge, high_since = math.inf, math.inf
+                        high_since = math.inf
+                        gate_s = t + vco.gate_halves / (2 * vco.frequency(v))
+                        if next_edge > gate_s:
+                            next_edge = math.inf
                     record()
                 if next_edge > t:
                     break
 
-                # clock edge: the packet lands at once and its supply charge is spread over the half period
-                f = vco.frequency(v)
-                half = 0.5 / f
-                step = pump.packet(f, v) / c_load
-                charge = pump.supply_current(f, v) * half + overhead.q_cycle_c / 2
-                if spread_end > t:
-                    charge += spread_a * (spread_end - t)
-                spread_a, spread_end = charge / half, t + half
+                # an edge that comes after run falls changes no phase, but the clock generator passes it as soon
+                # as run rises again
+                half = 0.5 / vco.frequency(v)
                 clock_edges.append(t)
-                v += step
-                next_edge = t + half
-                if vpp_low and step > 0 and v >= detector.trip_v:
-                    vpp_low = 0
-                    pending.append((t + detector.delay_s, 0))
+                if run:
+                    v, flight, last_edge, spread_a, spread_end = launch(v, flight, last_edge, spread_a, spread_end)
+                    next_edge = t + half
+                else:
+                    held = not held
+                    next_edge = t + half if t + half <= gate_s else math.inf
                 record()
+                if crossed is not None and t >= stop_s:
+                    break
 
             record()
             if run and t - max(high_since, watch_s) >= STALL_S:

@@ -3,12 +3,12 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import minimize
 
 from .checks import ModelError, columns, number, result, rms
 
-# first guess of the cut-off points and of the points past the knee, relative to the flat current
-FLAT_BAND = 0.02
-KNEE_BAND = 0.05
+# Nelder-Mead searches from each start, each from the end of the last with smaller steps
+RESTARTS = 3
 
 
 @dataclass
@@ -22,6 +22,7 @@ class Pump:
     supply_ratio: float
     q_loss_c: float
     body: float = 0.0
+    parked_supply_a: float = 0.0
     fit_error: float = field(default=float("nan"), compare=False)
 
     def settle(self, f):
@@ -31,11 +32,15 @@ class Pump:
             return result(np.ones_like(span))
         return result(-np.expm1(-span / self.tau_s))
 
-    def packet(self, f, vpp):
-        """Charge into VPP per half period, the lesser of the cut-off law and the linear law."""
+    def transfer(self, vpp):
+        """Charge that a half period would move into VPP if it settled, the lesser of the two laws."""
         cut_off = self.c_fly_f * (self.v_drive_v - self.body * np.asarray(vpp, dtype=float))
         linear = self.c_eff_f * (self.v_oc_v - np.asarray(vpp, dtype=float))
-        return result(self.settle(f) * np.maximum(0, np.minimum(cut_off, linear)))
+        return result(np.maximum(0, np.minimum(cut_off, linear)))
+
+    def packet(self, f, vpp):
+        """Charge into VPP per half period."""
+        return result(self.settle(f) * self.transfer(vpp))
 
     def current(self, f, vpp):
         return result(2 * np.asarray(f, dtype=float) * self.packet(f, vpp))
@@ -85,13 +90,19 @@ class Pump:
                 return np.inf
             return rms((law(x).current(f, vpp) - ipump) / scale)
 
-        # a few starting values of tau, since the settling makes the misfit bumpy
+        # a few starting values of tau, since the settling makes the misfit bumpy; each search runs in units
+        # of its first steps, so that volts, farads and seconds converge alike, and starts again from its end
         half = 1 / (2 * clocks[-1])
         fits = []
         for tau in (0.0, 0.2 * half, 0.5 * half, 1.0 * half, 2.0 * half):
             start = np.array([ipump[top] / (2 * f[top]) / c_fly_f, 0.0, 0.2 * c_fly_f, vpp.max() + 1.0, tau])
             steps = np.array([0.1 * start[0], 0.02, 0.05 * c_fly_f, 0.5, 0.2 * half])
-            fits.append(_simplex(misfit, start, steps))
+            for _ in range(RESTARTS):
+                found = minimize(lambda u: misfit(start + u * steps), np.zeros(len(start)), method="Nelder-Mead",
+                                 options={"initial_simplex": np.vstack([np.zeros(len(start)), np.eye(len(start))]),
+                                          "maxiter": 4000, "xatol": 1e-7, "fatol": 1e-12})
+                start, steps = start + found.x * steps, steps * 0.3
+            fits.append(start)
         best = min(fits, key=misfit)
         v_drive, body, c_eff, v_oc, tau = (float(value) for value in best)
         knee = (c_eff * v_oc - c_fly_f * v_drive) / (c_eff - c_fly_f * body) if c_eff != c_fly_f * body else np.inf
@@ -117,33 +128,3 @@ class Pump:
         pump.fit_error = rms((pump.current(f, vpp) - ipump) / scale)
         return pump
 
-
-def _simplex(misfit, start, steps, rounds=2000, restarts=4):
-    """Nelder and Mead's downhill simplex, restarted from its own end with smaller steps."""
-    best = np.asarray(start, dtype=float)
-    for _ in range(restarts):
-        points = [best] + [best + np.eye(len(best))[k] * steps[k] for k in range(len(best))]
-        values = [misfit(point) for point in points]
-        for _ in range(rounds):
-            order = np.argsort(values)
-            points, values = [points[k] for k in order], [values[k] for k in order]
-            centre = np.mean(points[:-1], axis=0)
-            reflected = centre + (centre - points[-1])
-            tried = misfit(reflected)
-            if tried < values[0]:
-                expanded = centre + 2 * (centre - points[-1])
-                points[-1], values[-1] = max(((expanded, misfit(expanded)), (reflected, tried)), key=lambda p: -p[1])
-            elif tried < values[-2]:
-                points[-1], values[-1] = reflected, tried
-            else:
-                inner = centre + 0.5 * (points[-1] - centre)
-                if (value := misfit(inner)) < values[-1]:
-                    points[-1], values[-1] = inner, value
-                else:
-                    points = [points[0] + 0.5 * (point - points[0]) for point in points]
-                    values = [misfit(point) for point in points]
-            if abs(values[-1] - values[0]) <= 1e-15 + 1e-12 * abs(values[0]):
-                break
-        best = points[int(np.argmin(values))]
-        steps = np.abs(steps) * 0.3
-    return best

@@ -1,4 +1,5 @@
-"""VCO frequency against VPP, a table read by linear interpolation."""
+"""VCO frequency against VPP, a table read by linear interpolation; the delay of its first edge after run rises,
+and the time after run falls within which an edge already in the ring still reaches clk, both in half periods."""
 
 import numpy as np
 
@@ -8,8 +9,10 @@ MIN_SPAN_V = 1.0
 
 
 class Vco:
-    def __init__(self, vpp_v, f_hz):
+    def __init__(self, vpp_v, f_hz, restart_halves=0.0, gate_halves=0.0):
         self.vpp_v, self.f_hz = columns("vco table", vpp_v=vpp_v, f_hz=f_hz)
+        self.restart_halves = number("vco table", "restart_halves", restart_halves)
+        self.gate_halves = number("vco table", "gate_halves", gate_halves)
         if np.any(np.diff(self.vpp_v) <= 0):
             raise ModelError("vco table: VPP must rise at every entry")
         if np.any(self.f_hz <= 0):
@@ -24,7 +27,7 @@ class Vco:
         return result(np.interp(vpp, self.vpp_v, self.f_hz))
 
     @classmethod
-    def fit(cls, vpp_v, f_hz, bin_v=0.05):
+    def fit(cls, vpp_v, f_hz, bin_v=0.05, restart_halves=0.0, gate_halves=0.0):
         """A table of (vpp, f) points averaged in VPP bins, f from edge-to-edge periods."""
         vpp, f = columns("vco fit", vpp_v=vpp_v, f_hz=f_hz)
         bin_v = number("vco fit", "bin_v", bin_v, low=1e-6)
@@ -42,6 +45,6 @@ class Vco:
         if span < MIN_SPAN_V:
             raise ModelError(f"vco fit: the points cover {span:.3g} V of VPP, at least {MIN_SPAN_V:g} V is needed")
 
-        vco = cls(table_v, table_f)
+        vco = cls(table_v, table_f, restart_halves, gate_halves)
         vco.fit_error = rms(vco.frequency(vpp) / f - 1)
         return vco

@@ -1,5 +1,6 @@
-* model: trip, release, delay and mismatch of divider and comparator, and the start after en
-* eight detectors with mismatch on a common vpp; the model bench reads detector.dat
+* model: trip, release, stop delay and mismatch of divider and comparator, and the start after en
+* twenty-four detectors with mismatch on a common vpp, since eight give their sigma only to about a quarter;
+* the model bench reads detector.dat
 
 .param MC_MM_SWITCH=1
 
@@ -25,13 +26,26 @@ rreference vref_source vref 10k
 venable en_b 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 xenable en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* vpp: settled below the trip, a slow rise through the trips, a slow fall through the releases, then a step
-* past the trip for the delay; the slopes move a trip by less than a millivolt
-.param tsettle=0.5u tfall=1.2u tstep=1.901u
+* vpp: settled below the trip, a slow rise through the trips and a slow fall through the releases, then four
+* packets shaped as the pump's (1 - exp(-t / 8 ns)) from below every release to final levels 5 to 63 mV past
+* the mean trip, for the stop delay against overdrive as the limit cycle meets it
+.param tsettle=0.5u tfall=1.2u tpacket=2.0u tevery=0.25u tau=8n vpre=3.225
+.param vp1=3.262 vp2=3.272 vp3=3.29 vp4=3.32
 .csparam tsettle={tsettle}
 .csparam tfall={tfall}
-.csparam tstep={tstep}
-vvpp vpp_source 0 pwl(0 3.2 {tsettle} 3.2 1.1u 3.32 {tfall} 3.32 1.8u 3.18 1.9u 3.18 {tstep+1n} 3.30 2.1u 3.30)
+.csparam tpacket={tpacket}
+.csparam tevery={tevery}
+.csparam tau={tau}
+.csparam vpre={vpre}
+.csparam vp1={vp1}
+.csparam vp2={vp2}
+.csparam vp3={vp3}
+.csparam vp4={vp4}
+vsweep sweep 0 pwl(0 3.2 {tsettle} 3.2 1.1u 3.32 {tfall} 3.32 1.8u 3.18 1.9u {vpre})
+bpacket vpp_source sweep v={(vp1-vpre)*(1-exp(-(time-tpacket)/tau))*u(time-tpacket)*u(tpacket+0.5*tevery-time)
++ + (vp2-vpre)*(1-exp(-(time-tpacket-tevery)/tau))*u(time-tpacket-tevery)*u(tpacket+1.5*tevery-time)
++ + (vp3-vpre)*(1-exp(-(time-tpacket-2*tevery)/tau))*u(time-tpacket-2*tevery)*u(tpacket+2.5*tevery-time)
++ + (vp4-vpre)*(1-exp(-(time-tpacket-3*tevery)/tau))*u(time-tpacket-3*tevery)*u(tpacket+3.5*tevery-time)}
 rvpp vpp_source vpp 10
 
 x1 vdd vddc en vref vpp run1 valid1 detector
@@ -42,14 +56,31 @@ x5 vdd vddc en vref vpp run5 valid5 detector
 x6 vdd vddc en vref vpp run6 valid6 detector
 x7 vdd vddc en vref vpp run7 valid7 detector
 x8 vdd vddc en vref vpp run8 valid8 detector
+x9 vdd vddc en vref vpp run9 valid9 detector
+x10 vdd vddc en vref vpp run10 valid10 detector
+x11 vdd vddc en vref vpp run11 valid11 detector
+x12 vdd vddc en vref vpp run12 valid12 detector
+x13 vdd vddc en vref vpp run13 valid13 detector
+x14 vdd vddc en vref vpp run14 valid14 detector
+x15 vdd vddc en vref vpp run15 valid15 detector
+x16 vdd vddc en vref vpp run16 valid16 detector
+x17 vdd vddc en vref vpp run17 valid17 detector
+x18 vdd vddc en vref vpp run18 valid18 detector
+x19 vdd vddc en vref vpp run19 valid19 detector
+x20 vdd vddc en vref vpp run20 valid20 detector
+x21 vdd vddc en vref vpp run21 valid21 detector
+x22 vdd vddc en vref vpp run22 valid22 detector
+x23 vdd vddc en vref vpp run23 valid23 detector
+x24 vdd vddc en vref vpp run24 valid24 detector
 
-* a thirteenth with vpp at 0 V, as at the start of a ramp, for the time from en to valid
+* one more with vpp at 0 V, as at the start of a ramp, for the time from en to valid
 vzero vpp_zero 0 0
 x0 vdd vdd en vref vpp_zero run0 valid0 detector
 
-.tran 0.1n 2.1u 0 0.5n
-.save v(en) v(vpp) i(vvpp) i(vsup_comp) v(valid0)
-+ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8)
+.tran 0.1n {tpacket+4*tevery} 0 0.5n
+.save v(en) v(vpp) i(vsweep) i(vsup_comp) v(valid0)
++ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8) v(run9) v(run10) v(run11) v(run12)
++ v(run13) v(run14) v(run15) v(run16) v(run17) v(run18) v(run19) v(run20) v(run21) v(run22) v(run23) v(run24)
 
 .control
 set wr_singlescale
@@ -57,11 +88,12 @@ set wr_vecnames
 run
 let w_en = v(en)
 let w_vpp = v(vpp)
-let w_ivpp = -i(vvpp)
+let w_ivpp = -i(vsweep)
 let w_icomp = -i(vsup_comp)
 let w_valid = v(valid0)
 wrdata detector.dat w_en w_vpp w_ivpp w_icomp w_valid
-+ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8)
-echo "tsettle $&tsettle tfall $&tfall tstep $&tstep copies 8" > detector.meta
++ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8) v(run9) v(run10) v(run11) v(run12)
++ v(run13) v(run14) v(run15) v(run16) v(run17) v(run18) v(run19) v(run20) v(run21) v(run22) v(run23) v(run24)
+echo "tsettle $&tsettle tfall $&tfall tpacket $&tpacket tevery $&tevery tau $&tau vpre $&vpre vp1 $&vp1 vp2 $&vp2 vp3 $&vp3 vp4 $&vp4 copies 24" > detector.meta
 .endc
 .end

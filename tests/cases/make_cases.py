@@ -12,12 +12,13 @@ VDD = 1.8
 CLOAD = 1e-9
 
 
-def write(name, bench, columns, meta):
+def write(name, bench, columns, meta, digits=7):
     folder = HERE / name
     folder.mkdir(exist_ok=True)
     names = list(columns)
     rows = np.column_stack([columns[key] for key in names])
-    lines = [" ".join(f"{key:<15}" for key in names)] + [" ".join(f"{value: .7e}" for value in row) for row in rows]
+    lines = [" ".join(f"{key:<15}" for key in names)]
+    lines += [" ".join(f"{value: .{digits}e}" for value in row) for row in rows]
     (folder / f"{bench}.dat").write_text("\n".join(lines) + "\n")
     (folder / f"{bench}.meta").write_text(" ".join(f"{key} {value:g}" for key, value in meta.items()) + "\n")
 
@@ -127,57 +128,131 @@ def stretch_case():
     write("stretch_known", "stretch", columns, {"tstop": 8e-6, "vdd": VDD, "final": 1e-6})
 
 
+def logic(time, events):
+    """A logic level, high at first, that steps to each (time, state) in 0.2 ns; time holds both ends of each step."""
+    level = np.full_like(time, VDD)
+    for at, state in sorted(events):
+        # the ends of the step, rounded to the grid, stay on its line
+        low, high = at - 0.1e-9 - 1e-12, at + 0.1e-9 + 1e-12
+        ramp = (1 - state) * VDD + (2 * state - 1) * VDD * (time - at + 0.1e-9) / 0.2e-9
+        level = np.where(time > high, state * VDD, np.where(time >= low, ramp, level))
+    return level
+
+
+def grid(*parts):
+    # rounded to 1 ps so that no two rows merge in the written text
+    return np.unique(np.round(np.concatenate([np.ravel(part) for part in parts]), 12))
+
+
 def model_pump_case():
-    # 20 MHz, VPP swept 0 to 4.6 V in 3 us; 1.5 mA to 3 V falling 0.5 mA/V beyond, with a ripple at twice
-    # the clock that averages out over whole periods; supply 3.2 times the output plus 10 pC per cycle
-    f = 20e6
-    time = np.linspace(0, 3e-6, 3001)
-    vpp = 4.6 * time / 3e-6
-    mean = 1.5e-3 - 0.5e-3 * np.clip(vpp - 3.0, 0, None)
-    ipump = mean * (1 + 0.8 * np.cos(4 * np.pi * f * time))
-    columns = {"time": time, "w_vpp": vpp, "w_ipump": ipump, "w_ipump_supply": 3.2 * ipump + f * 10e-12,
-               "w_iclock_supply": np.full_like(time, f * 5e-12)}
-    write("model_pump", "pump", columns, {"fclk": f})
+    # 20 MHz on the deck's levels: 1.5 mA to 3 V, falling 0.5 mA/V beyond, with a ripple at twice the clock
+    # that averages out over whole periods and a 2 mA tail over the first 0.1 us of each level that the
+    # settled window must leave out. VPP sits 10 ohm below the held level. The supply is 3.2 times the output
+    # plus 10 pC a cycle, the clock generator 5 pC a cycle. Parked, after a 0.1 us tail, 2 uA still reaches
+    # VPP, and drivers and clock generator draw 30 and 15 uA.
+    f, tfirst, tlevel = 20e6, 0.5e-6, 0.3e-6
+    tpark = tfirst + 10 * tlevel + 0.15e-6
+    end = tpark + 0.65e-6
+    time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    starts = np.concatenate(([0.0], tfirst + tlevel * np.arange(11)))
+    index = np.clip(np.searchsorted(starts, time) - 1, 0, None)
+    held = np.array([0.4, 1.2, 2.0, 2.6, 2.9, 3.1, 3.25, 3.4, 3.6, 3.9, 4.3, 3.25])[index]
+    tail = 2e-3 * np.clip(1 - (time - starts[index]) / 0.1e-6, 0, None)
+    law = 1.5e-3 - 0.5e-3 * np.clip(held - 3.0, 0, None)
+    running = law * (1 + 0.8 * np.cos(4 * np.pi * f * time)) + tail
+
+    # run low for 0.3 us and 0.05 us; the pump follows run 2 ns late
+    parks = [(tpark, tpark + 0.3e-6), (tpark + 0.45e-6, tpark + 0.5e-6)]
+    parked = np.zeros_like(time, dtype=bool)
+    fade = np.zeros_like(time)
+    for low, high in parks:
+        inside = (time >= low + 2e-9) & (time < high + 2e-9)
+        parked |= inside
+        fade = np.where(inside, np.clip(1 - (time - low - 2e-9) / 0.1e-6, 0, None), fade)
+    ipump = np.where(parked, 2e-6 + fade * (running - 2e-6), running)
+    isupply = np.where(parked, 30e-6 + fade * 3.2 * running, 3.2 * running + f * 10e-12)
+    run = logic(time, [(at, state) for park in parks for at, state in zip(park, (0.0, 1.0))])
+    phase = np.where(parked | ((time * f) % 1 < 0.5), VDD, 0.0)
+    columns = {"time": time, "w_vpp": held - 10 * ipump, "w_ipump": ipump, "w_ipump_supply": isupply,
+               "w_iclock_supply": np.where(parked, 15e-6, f * 5e-12), "w_run": run, "w_phase": phase}
+    write("model_pump", "pump", columns, {"fclk": f, "tfirst": tfirst, "tlevel": tlevel, "levels": 11, "tpark": tpark})
 
 
 def model_vco_case():
-    # en at 50 ns, clock from 60 ns; VPP at 0 V to 1.2 us, then to 3.5 V by 4.2 us; f = 60 MHz - 10 MHz/V.
-    # A sine clock, so edges interpolate exactly enough at 20 samples a period
-    time = np.linspace(0, 4.2e-6, 5251)
-    vpp = np.clip((time - 1.2e-6) / 3e-6, 0, 1) * 3.5
+    # en at 50 ns, a triangle clock from 60 ns at f = 60 MHz - 10 MHz/V, on the deck's VPP. Each time run
+    # falls, the ring runs on to the next peak or valley and holds there; each time run rises, it resumes 0.3
+    # half periods later, so its first edge comes 0.8 half periods after run. The supply draws 20 uA plus
+    # 2 pC a cycle while the ring turns and 12 uA while it holds.
+    tsettle, tsweep = 1.2e-6, 3e-6
+    tstop = tsettle + tsweep + 0.1e-6
+    falls, rises = [tstop, tstop + 0.35e-6], [tstop + 0.2e-6, tstop + 0.55e-6]
+    end = tstop + 0.7e-6
+    time = grid(np.linspace(0, end, int(round(end / 1e-9)) + 1), [[t - 0.1e-9, t + 0.1e-9] for t in falls + rises])
+    vpp = np.interp(time, [0, tsettle, tsettle + tsweep, tsettle + tsweep + 20e-9, end], [0, 0, 3.5, 3.3, 3.3])
     frequency = 60e6 - 10e6 * vpp
-    phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(time))))
-    clk = np.where(time > 60e-9, VDD / 2 * (1 - np.cos(2 * np.pi * (phase - np.interp(60e-9, time, phase)))), 0.0)
-    columns = {"time": time, "w_clk": clk, "w_vpp": vpp, "w_isupply": 20e-6 + 2e-12 * frequency}
-    write("model_vco", "vco", columns, {"tsettle": 1.2e-6})
+
+    # trapezoid rule up to the first stop, exact since VPP is piecewise linear on the grid
+    turning = time >= 60e-9
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+    phase -= np.interp(60e-9, time, phase)
+
+    # at target: turning from begin to the next half cycle after run falls, then held
+    target_hz = 60e6 - 10e6 * 3.3
+    begin, cycles = tstop, np.interp(tstop, time, phase)
+    for fall, rise in zip(falls, rises):
+        stop = begin + (np.ceil(2 * (cycles + target_hz * (fall - begin))) / 2 - cycles) / target_hz
+        inside = time >= begin
+        phase = np.where(inside, cycles + target_hz * (np.minimum(time, stop) - begin), phase)
+        turning = np.where(inside, time < stop, turning)
+        begin, cycles = rise + 0.3 / (2 * target_hz), cycles + target_hz * (stop - begin)
+    phase = np.where(time >= begin, cycles + target_hz * (time - begin), phase)
+    turning = np.where(time >= begin, True, turning)
+
+    columns = {"time": time, "w_clk": np.where(time >= 60e-9, VDD * (1 - np.abs(2 * (phase % 1) - 1)), 0.0),
+               "w_vpp": vpp, "w_isupply": np.where(turning, 20e-6 + 2e-12 * frequency, 12e-6),
+               "w_run": logic(time, [(t, 0.0) for t in falls] + [(t, 1.0) for t in rises])}
+    write("model_vco", "vco", columns, {"tsettle": tsettle, "tsweep": tsweep, "tstop": tstop})
 
 
 def model_detector_case():
-    # eight copies with trips 3.250 + 2 mV k, 10 mV of hysteresis and a 9 ns delay, on the deck's VPP; each
-    # run edge is 0.2 ns long and placed exactly, so the sampling costs no accuracy
-    corners = [(0, 3.2), (0.5e-6, 3.2), (1.1e-6, 3.32), (1.2e-6, 3.32), (1.8e-6, 3.18), (1.9e-6, 3.18),
-               (1.902e-6, 3.30), (2.1e-6, 3.30)]
-    at, level = (np.array(column) for column in zip(*corners))
-    delay, events = 9e-9, {}
+    # eight copies with trips 3.250 + 2 mV k and 10 mV of hysteresis on the deck's VPP. On the slow sweeps
+    # run moves 8 ns after VPP crosses; a packet stops a copy 8 ns + 150 mV ns / (final - trip) after it
+    # crosses the trip, provided that falls inside the packet, and run rises 8 ns after the packet ends.
+    # Every run edge is 0.2 ns long and placed exactly, so the sampling costs no accuracy, and 13 digits keep
+    # the slope exact between samples that close.
+    tsettle, tfall, tpacket, tevery, tau, vpre = 0.5e-6, 1.2e-6, 2.0e-6, 0.25e-6, 8e-9, 3.225
+    finals = (3.262, 3.272, 3.29, 3.32)
+    end = tpacket + 4 * tevery
+    at = np.array([0, tsettle, 1.1e-6, tfall, 1.8e-6, 1.9e-6, end])
+    level = np.array([3.2, 3.2, 3.32, 3.32, 3.18, vpre, vpre])
+    events = {}
     for k in range(1, 9):
         trip = 3.250 + 2e-3 * k
-        stop = np.interp(trip, level[1:3], at[1:3]) + delay
-        start = np.interp(trip - 10e-3, level[4:2:-1], at[4:2:-1]) + delay
-        late = np.interp(trip, level[5:7], at[5:7]) + delay
-        events[k] = [(stop, 0.0), (start, 1.0), (late, 0.0)]
+        events[k] = [(np.interp(trip, level[1:3], at[1:3]) + 8e-9, 0.0),
+                     (np.interp(trip - 10e-3, level[4:2:-1], at[4:2:-1]) + 8e-9, 1.0)]
+        for j, final in enumerate(finals):
+            begin = tpacket + j * tevery
+            if trip >= final:
+                continue
+            fell = begin - tau * np.log1p(-(trip - vpre) / (final - vpre)) + 8e-9 + 0.15e-9 / (final - trip)
+            if fell < begin + tevery / 2:
+                events[k] += [(fell, 0.0), (begin + tevery / 2 + 8e-9, 1.0)]
     edges_at = [t for k in events for t, _ in events[k]]
-    time = np.unique(np.round(np.concatenate([np.linspace(0, 2.1e-6, 1051), at, 99.5e-9 + np.arange(3) * 0.5e-9,
-                                     101.5e-9 + np.arange(3) * 0.5e-9, *[[t - 0.1e-9, t + 0.1e-9] for t in edges_at]]), 14))
+    time = grid(np.linspace(0, tpacket, 1001), np.linspace(tpacket, end, 1001), at,
+                99.5e-9 + np.arange(3) * 0.5e-9, 101.5e-9 + np.arange(3) * 0.5e-9,
+                [[t - 0.1e-9, t + 0.1e-9] for t in edges_at])
     vpp = np.interp(time, at, level)
+    for j, final in enumerate(finals):
+        begin = tpacket + j * tevery
+        inside = (time >= begin) & (time < begin + tevery / 2)
+        vpp += np.where(inside, (final - vpre) * (1 - np.exp(-(time - begin) / tau)), 0.0)
     columns = {"time": time, "w_en": step(time, 99.5e-9), "w_vpp": vpp, "w_ivpp": 8 * vpp / 1.65e6,
                "w_icomp": np.full_like(time, 8 * 10e-6), "w_valid": step(time, 101.5e-9)}
-    for k in range(1, 9):
-        run = np.full_like(time, VDD)
-        for t, state in events[k]:
-            run = np.where(time >= t + 0.1e-9, state * VDD, np.where(time > t - 0.1e-9,
-                           run + (state * VDD - run) * (time - t + 0.1e-9) / 0.2e-9, run))
-        columns[f"v(run{k})"] = run
-    write("model_detector", "detector", columns, {"tsettle": 0.5e-6, "tfall": 1.2e-6, "tstep": 1.901e-6, "copies": 8})
+    columns |= {f"v(run{k})": logic(time, events[k]) for k in range(1, 9)}
+    meta = {"tsettle": tsettle, "tfall": tfall, "tpacket": tpacket, "tevery": tevery, "tau": tau, "vpre": vpre}
+    meta |= {f"vp{j + 1}": final for j, final in enumerate(finals)} | {"copies": 8}
+    write("model_detector", "detector", columns, meta, digits=12)
+
 
 if __name__ == "__main__":
     ramp_case()
