@@ -17,8 +17,8 @@ ven en_in 0 pwl 0 {vdd} 50n {vdd} 51n 0
 xen en_in vss vss vdd vdd en sky130_fd_sc_hd__inv_2
 xrun vss vss vss vdd vdd run sky130_fd_sc_hd__inv_2
 
-* vpp forced to 0 V, then to 3.3 V at 2.5 us
-vvpp vpp_src 0 pwl 0 0 2.5u 0 2.51u 3.3
+* vpp forced to 0 V, then to 3.3 V at 0.7 us
+vvpp vpp_src 0 pwl 0 0 0.7u 0 0.71u 3.3
 rvpp vpp_src vpp 1k
 
 xbias vdd vss en vref vref_f ibias_comp ibias_ctl vpp_bias
@@ -36,13 +36,15 @@ xl2a vdd vss phi2p phi2n d2a drvload
 xl2b vdd vss phi2p phi2n d2b drvload
 
 .save v(clk)
-.tran 0.1n 5.6u 0 0.2n
+.tran 0.1n 2.8u 0 0.2n
 
-* 30 periods at vpp = 0 V, 20 at target once vref_f has settled
-.meas tran t0a when v(clk)='0.5*vdd' rise=1 td=1.2u
-.meas tran t0b when v(clk)='0.5*vdd' rise=31 td=1.2u
-.meas tran t1a when v(clk)='0.5*vdd' rise=1 td=4.0u
-.meas tran t1b when v(clk)='0.5*vdd' rise=21 td=4.0u
-.meas tran f_vpp0_mhz param='30/(t0b-t0a)/1e6'
-.meas tran f_target_mhz param='20/(t1b-t1a)/1e6'
+* ten periods at each point. With full boost the ring is steady 0.2 us after en. At target the boost mirror's
+* diode node and tap_hi lag the step, and the rate comes within 0.05 % of its final value about 1.1 us after it
+* at tt and ff, so the window opens 1.3 us after the step
+.meas tran t0a when v(clk)='0.5*vdd' rise=1 td=0.3u
+.meas tran t0b when v(clk)='0.5*vdd' rise=11 td=0.3u
+.meas tran t1a when v(clk)='0.5*vdd' rise=1 td=2.0u
+.meas tran t1b when v(clk)='0.5*vdd' rise=11 td=2.0u
+.meas tran f_vpp0_mhz param='10/(t0b-t0a)/1e6'
+.meas tran f_target_mhz param='10/(t1b-t1a)/1e6'
 .end
