@@ -346,3 +346,36 @@ Ramp energy against the fixed clock
    halves of each driver's holding pair conduct, which costs more over the fast VCO's many ramp cycles than on
    the fixed clock. The row gates nothing and is left as measured. Shortening the dead time again would undo the
    capacitors that keep the predriver nodes within the rails.
+
+Long VCO, stress and pump-well runs in CI
+   The vco bench held VPP at 0 V for 2.5 us and at target for 3.1 us and counted 30 and 20 periods, although with
+   full boost the ring is steady 0.2 us after en. It runs three times at each corner, once for its rows and once for
+   each planted fault aimed at them. VPP now steps to 3.3 V at 0.7 us, each point counts ten periods, and the run
+   stops at 2.8 us. At target the boost mirror's diode node and tap_hi lag the step, and the rate comes within 0.05 %
+   of its final value about 1.1 us after it at tt and ff, so the target window opens 1.3 us after the step. Against
+   revision 1377dfa, f_vpp0_mhz moved by -0.005, -0.009 and -0.003 MHz at tt, ss and ff (58.263, 47.334 and 65.883
+   MHz in the runs of revision c0d8cfd) and f_target_mhz by at most 0.0003 MHz (20.311, 16.849 and 21.224 MHz). At
+   the six crossings of the specification's ranges both figures stayed within 0.004 MHz. One run took 25, 24 and 27
+   CPU seconds at tt, ss and ff against 63, 56 and 65, and the bench with its two faults took 244 CPU seconds over
+   the three corners against 551. Both faults are still caught at every corner. The unity boost mirror reads 23.2,
+   18.8 and 23.4 MHz at VPP = 0 V (23.5, 19.0 and 24.0 MHz before), since its ten slow periods now run past the step,
+   and the half-width vctl diode reads 41.2, 35.8 and 43.2 MHz at target, as before. The first order tried held VPP
+   at 3.3 V from the start and stepped it to 0 V later. It was dropped because the diode node of the boost mirror is
+   then held at vdd until the bias detector releases it, and only the small current of the pair's off side pulls it
+   down, so at ss the rate at target stayed near 16.61 MHz for 1.5 us and reached its final 16.85 MHz only 4.5 us
+   after en.
+
+   A shorter stress run was measured and not kept. The worst 5 V stress comes within 0.4 us of the start at every
+   corner, and so does the worst 1.8 V stress at ff. At ss the worst 1.8 V stress comes where the ramp ends (2.74
+   us), and at tt it comes from the first burst after the ramp (1.8261 V at 5.63 us, against 1.8257 V during the
+   ramp). The first burst at ss comes at 7.35 us, so a run that keeps a burst at every corner must last about 8 us.
+   An 8 us run named the same worst devices as the 10 us run at tt, ss and ff, with stress_1v8 at 1.8261, 1.6881 and
+   1.9944 V and v5_stress at 3.2086, 3.6526 and 3.2883 V, each within 0.2 mV, and it took 133, 213 and 100 CPU
+   seconds against 198, 270 and 141. The row substrate_ramp, however, is the mean over the whole run of a current
+   whose charge is delivered during the ramp (the charge at 6 us is within 1 % of that at 10 us at every corner), so
+   it rose with the shorter run from 0.149, 0.180 and 0.488 uA to 0.185, 0.224 and 0.608 uA.
+
+   The pump-well run was not cut either. Its parked figure is a mean over the whole run while VPP falls from 3.3 V to
+   0.56 V, and the shorted pump's substrate current still falls after 4.5 us (its mean over 3.5 to 4.5 us is 2.1 %
+   above that over 4.5 to 5.5 us at tt and 7.8 % at ss). A 4.5 us run would raise substrate_parked by about a fifth
+   (0.0155 to 0.0187 uA at tt) and save about a fifth of the 57 to 64 CPU seconds that a corner takes.
