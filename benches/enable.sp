@@ -24,10 +24,10 @@ bsink vpp 0 i={iload}*(1-exp(-max(v(vpp),0)/0.025))
 cready ready 0 5f
 
 * pump preset at the end of a burst with phase 1 high, and the clkgen latch holding phase 1
-.ic v(vpp)={vpreset} v(xgen.vmid)={(vdd+vpreset)/2}
-+ v(xgen.s1a)={(vdd+vpreset)/2} v(xgen.s1b)={vdd}
-+ v(xgen.s2a)={(vdd+vpreset)/2} v(xgen.s2b)={vpreset}
-+ v(xgen.xclk.x)=0
+.ic v(vpp)={vpreset} v(xgen.xcore.vmid)={(vdd+vpreset)/2}
++ v(xgen.xcore.s1a)={(vdd+vpreset)/2} v(xgen.xcore.s1b)={vdd}
++ v(xgen.xcore.s2a)={(vdd+vpreset)/2} v(xgen.xcore.s2b)={vpreset}
++ v(xgen.xcore.xclk.x)=0
 
 .control
 let half = vdd_level / 2
@@ -41,10 +41,10 @@ let ready_low_ok = 0
 foreach preset 3.26 3.33 0
   alterparam vpreset = $preset
   reset
-  save v(en) v(vpp) v(ready) v(xgen.valid) v(xgen.phi1p) v(xgen.phi1n) v(xgen.phi2p) v(xgen.phi2n)
+  save v(en) v(vpp) v(ready) v(xgen.xcore.valid) v(xgen.xcore.phi1p) v(xgen.xcore.phi1n) v(xgen.xcore.phi2p) v(xgen.xcore.phi2n)
   tran 0.1n 500n 0 0.1n
   meas tran t_en when v(en)=$&const.half rise=1
-  meas tran t_valid when v(xgen.valid)=$&const.half rise=1
+  meas tran t_valid when v(xgen.xcore.valid)=$&const.half rise=1
   meas tran peak max v(vpp)
   meas tran ready_max max v(ready) from=0 to=400n
 
@@ -54,7 +54,7 @@ foreach preset 3.26 3.33 0
   let inside = (time[1,$&last] gt t_en) * (time[1,$&last] lt t_valid)
   let count = 0
   foreach gate phi1p phi1n phi2p phi2n
-    let level = v(xgen.$gate) gt const.half
+    let level = v(xgen.xcore.$gate) gt const.half
     let moved = abs(level[1,$&last] - level[0,$&before]) * inside
     let count = count + mean(moved) * length(moved)
   end

@@ -16,7 +16,7 @@ rreference vref_source vref 10k
 * en rises at 100 ns. stop charges once a burst after valid has ended on phase 2, so en falls
 * about 10 ns later at the top of the ripple, and low then times the 1 us with en low.
 cstop stop 0 1p
-bstop 0 stop i={50u}*u(v(xgen.valid)-{vdd/2})*u({vdd/2}-v(xgen.run))*u(v(xgen.xpump.d2a)-{vdd/2})*u(1-v(stop))
+bstop 0 stop i={50u}*u(v(xgen.xcore.valid)-{vdd/2})*u({vdd/2}-v(xgen.xcore.run))*u(v(xgen.xcore.xpump.d2a)-{vdd/2})*u(1-v(stop))
 clow low 0 1p
 blow 0 low i={1u}*u(v(stop)-0.5)*u(1.1-v(low))
 benable en_b_source 0 v={vdd}*max(min(max((100n-time)/0.5n,0),1), min(max((v(stop)-0.5)/0.1,0),1)*min(max((1-v(low))/1m,0),1))
@@ -32,22 +32,22 @@ bsink vpp 0 i=({iload}+({200u-iload})*u(0.5-v(stop)))*(1-exp(-max(v(vpp),0)/0.02
 cready ready 0 5f
 
 * pump preset below the trip with phase 1 high and the clkgen latch holding phase 1
-.ic v(vpp)={vpreset} v(xgen.vmid)={vmid}
-+ v(xgen.s1a)={vmid} v(xgen.s1b)={vdd}
-+ v(xgen.s2a)={vmid} v(xgen.s2b)={vpreset}
-+ v(xgen.xclk.x)=0 v(stop)=0 v(low)=0
+.ic v(vpp)={vpreset} v(xgen.xcore.vmid)={vmid}
++ v(xgen.xcore.s1a)={vmid} v(xgen.xcore.s1b)={vdd}
++ v(xgen.xcore.s2a)={vmid} v(xgen.xcore.s2b)={vpreset}
++ v(xgen.xcore.xclk.x)=0 v(stop)=0 v(low)=0
 
 .control
 let half = vdd_level / 2
 
-save v(en) v(vpp) v(stop) v(xgen.run) v(xgen.valid) v(xgen.xpump.d2a) v(xgen.phi1p) v(xgen.phi1n) v(xgen.phi2p) v(xgen.phi2n)
+save v(en) v(vpp) v(stop) v(xgen.xcore.run) v(xgen.xcore.valid) v(xgen.xcore.xpump.d2a) v(xgen.xcore.phi1p) v(xgen.xcore.phi1n) v(xgen.xcore.phi2p) v(xgen.xcore.phi2n)
 tran 0.1n 2u 0 0.1n
 meas tran t_on when v(en)=$&half rise=1
-meas tran t_valid_on when v(xgen.valid)=$&half rise=1
+meas tran t_valid_on when v(xgen.xcore.valid)=$&half rise=1
 meas tran t_off when v(en)=$&half fall=1
 meas tran t_again when v(en)=$&half rise=2
-meas tran t_valid_again when v(xgen.valid)=$&half rise=2
-meas tran held_v find v(xgen.xpump.d2a) at=t_off
+meas tran t_valid_again when v(xgen.xcore.valid)=$&half rise=2
+meas tran held_v find v(xgen.xcore.xpump.d2a) at=t_off
 meas tran top_v find v(vpp) at=t_off
 meas tran vpp_peak_v max v(vpp)
 meas tran again_v find v(vpp) at=t_again
@@ -62,7 +62,7 @@ let second = (after gt t_off) * (after lt t_valid_again)
 let edges_rise = 0
 let edges_off = 0
 foreach gate phi1p phi1n phi2p phi2n
-  let level = v(xgen.$gate) gt half
+  let level = v(xgen.xcore.$gate) gt half
   let moved = abs(level[1,$&last] - level[0,$&before])
   let edges_rise = edges_rise + mean(moved * first) * length(moved)
   let edges_off = edges_off + mean(moved * second) * length(moved)

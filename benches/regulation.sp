@@ -39,18 +39,18 @@ bsink load 0 i={iload}*(1-exp(-max(v(load),0)/0.025))
 cready ready 0 5f
 
 * preset near the steady state with phase 1 high
-.ic v(vpp)={vstart} v(xgen.vmid)={(vdd+vstart)/2}
-+ v(xgen.s1a)={(vdd+vstart)/2} v(xgen.s1b)={vdd}
-+ v(xgen.s2a)={(vdd+vstart)/2} v(xgen.s2b)={vstart}
+.ic v(vpp)={vstart} v(xgen.xcore.vmid)={(vdd+vstart)/2}
++ v(xgen.xcore.s1a)={(vdd+vstart)/2} v(xgen.xcore.s1b)={vdd}
++ v(xgen.xcore.s2a)={(vdd+vstart)/2} v(xgen.xcore.s2b)={vstart}
 .tran 0.1n {tstop} 0 {tmax}
-.save v(vpp) v(xgen.run) i(vsense) v(vdd) i(vsupply)
+.save v(vpp) v(xgen.xcore.run) i(vsense) v(vdd) i(vsupply)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let w_vpp = v(vpp)
-let w_run = v(xgen.run)
+let w_run = v(xgen.xcore.run)
 let w_iload = i(vsense)
 let w_vdd = v(vdd)
 let w_idd = i(vsupply)

@@ -114,6 +114,17 @@ def test_idle_averages_whole_cycles_over_20_us(capsys):
     assert found["idd_ua"] == pytest.approx(1125, rel=0.002)
 
 
+def test_idle_blocks_add_up(capsys):
+    found = figures("idle", "idle_cycles", capsys)
+    expected = {"bias": 10, "comp": 20, "vcoctl": 15, "vco": 5, "clkgen": 50, "pump": 1025, "wells": 0}
+    for block, value in expected.items():
+        assert found[f"idd_{block}_ua"] == pytest.approx(value, rel=0.002, abs=1e-6)
+    assert sum(found[f"idd_{block}_ua"] for block in expected) == pytest.approx(found["idd_ua"], rel=1e-6)
+    assert found["idivider_ua"] == pytest.approx(100, rel=1e-6)
+    assert found["idd_divider_ua"] == pytest.approx(300, rel=1e-6)
+    assert found["idd_bursts_ua"] == pytest.approx(725, rel=0.002)
+
+
 def test_stretch_ratios(capsys):
     found = figures("stretch", "stretch_known", capsys)
     assert found["ramp_ratio"] == pytest.approx(0.5, rel=0.01)

@@ -17,6 +17,10 @@ from .waveform import MeasurementError, read_meta, read_waveform, require_comple
 # low load means few limit cycles fit in a run
 FEW_CYCLES_BELOW = 50e-6
 IDLE_WINDOW = 20e-6
+IDLE_BLOCKS = ("bias", "comp", "vcoctl", "vco", "clkgen", "pump", "wells")
+# a two-stage pump draws three times its output current from vdd, so the divider is referred by that ideal ratio
+# and the pump's remainder is its own loss in the bursts
+PUMP_RATIO = 3
 
 
 def _load(folder, name, columns, settings):
@@ -48,7 +52,9 @@ def regulation_figures(folder):
 
 
 def idle(folder):
-    wave, meta = _load(folder, "idle", {"run": "w_run", "vdd": "w_vdd", "idd": "w_idd"}, ["vdd", "settle"])
+    columns = {"run": "w_run", "vdd": "w_vdd", "idd": "w_idd", "divider": "w_idivider",
+               **{block: f"w_idd_{block}" for block in IDLE_BLOCKS}}
+    wave, meta = _load(folder, "idle", columns, ["vdd", "settle"])
     time = wave["time"]
     cycles = limit_cycles(time, wave["run"], meta["vdd"] / 2, meta["settle"], 1)
     start = cycles[0]
@@ -57,8 +63,16 @@ def idle(folder):
         raise MeasurementError(f"whole limit cycles after {start * 1e6:.4g} us span "
                                f"{(cycles[-1] - start) * 1e6:.4g} us, less than {IDLE_WINDOW * 1e6:g} us")
     stop = later[0]
-    return {"idd_ua": abs(mean_over(time, wave["idd"], start, stop)) * 1e6, "idle_window_us": (stop - start) * 1e6,
-            "idle_cycles": int(list(cycles).index(stop))}
+    figures = {"idd_ua": abs(mean_over(time, wave["idd"], start, stop)) * 1e6, "idle_window_us": (stop - start) * 1e6,
+               "idle_cycles": int(list(cycles).index(stop))}
+
+    # each block's own supply, drawn current positive
+    for block in IDLE_BLOCKS:
+        figures[f"idd_{block}_ua"] = mean_over(time, wave[block], start, stop) * 1e6
+    figures["idivider_ua"] = mean_over(time, wave["divider"], start, stop) * 1e6
+    figures["idd_divider_ua"] = PUMP_RATIO * figures["idivider_ua"]
+    figures["idd_bursts_ua"] = figures["idd_pump_ua"] - figures["idd_divider_ua"]
+    return figures
 
 
 def stretch(folder):

@@ -93,10 +93,17 @@ def regulation_cases():
 
 
 def idle_case():
-    # cycles of 7 us: 20 us of whole cycles takes 3 of them (21 us), at a mean of 1.125 mA
+    # cycles of 7 us: 20 us of whole cycles takes 3 of them (21 us), at a mean of 1.125 mA; the blocks add up to
+    # it, with the clock generator at 200 uA and the pump at 2.75 mA in a burst (0 and 450 uA between), so their
+    # means are 50 uA and 1.025 mA, and the divider's 100 uA from VPP is 300 uA referred to vdd
     time, vpp, run, iload, vdd, idd = limit_cycle(period=7e-6, cycles=4, iload=0.0, tstop=30e-6)
-    write("idle_cycles", "idle", {"time": time, "w_run": run, "w_vdd": vdd, "w_idd": idd},
-          {"tstop": time[-1], "vdd": VDD, "settle": 100e-9})
+    running = np.abs(idd) > 1e-3
+    blocks = {"bias": 10e-6, "comp": 20e-6, "vcoctl": 15e-6, "vco": 5e-6, "wells": 0.0}
+    columns = {"time": time, "w_run": run, "w_vdd": vdd, "w_idd": idd,
+               **{f"w_idd_{name}": np.full_like(time, value) for name, value in blocks.items()},
+               "w_idd_clkgen": np.where(running, 200e-6, 0.0), "w_idd_pump": np.where(running, 2.75e-3, 450e-6),
+               "w_idivider": np.full_like(time, 100e-6)}
+    write("idle_cycles", "idle", columns, {"tstop": time[-1], "vdd": VDD, "settle": 100e-9})
 
 
 def garbled_cases():
