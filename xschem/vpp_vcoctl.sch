@@ -159,9 +159,9 @@ T {same threshold as MPlo, a tenth of its width} 160 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2080 0 0 {name=MNlon L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2050 0 1 {name=lh21 lab=lon}
 C {devices/lab_pin.sym} 500 2080 0 0 {name=lh22 lab=vdd}
-C {devices/lab_pin.sym} 540 2110 0 1 {name=lh23 lab=vss}
+C {devices/lab_pin.sym} 540 2110 0 1 {name=lh23 lab=lsrc}
 C {devices/lab_pin.sym} 540 2080 0 1 {name=lh24 lab=vss}
-T {long, a few uA; L=20 stalls the operating point at ss, -20 C} 580 2060 0 0 0.2 0.2 {}
+T {long, a few uA while the hold is on; L=20 stalls the operating point at ss, -20 C} 580 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 2080 0 0 {name=MPloff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2050 0 1 {name=lh31 lab=vdd}
 C {devices/lab_pin.sym} 920 2080 0 0 {name=lh32 lab=lon}
@@ -179,3 +179,19 @@ C {devices/lab_pin.sym} 1760 2080 0 0 {name=lh52 lab=loff}
 C {devices/lab_pin.sym} 1800 2110 0 1 {name=lh53 lab=vss}
 C {devices/lab_pin.sym} 1800 2080 0 1 {name=lh54 lab=vss}
 T {minimum, as MNoffc} 1840 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2080 0 0 {name=MNlres L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2050 0 1 {name=lh61 lab=lon}
+C {devices/lab_pin.sym} 2180 2080 0 0 {name=lh62 lab=en_n}
+C {devices/lab_pin.sym} 2220 2110 0 1 {name=lh63 lab=vss}
+C {devices/lab_pin.sym} 2220 2080 0 1 {name=lh64 lab=vss}
+T {rearms the hold with en low} 2260 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 2080 0 0 {name=Clon model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 2050 0 1 {name=lh71 lab=lon}
+C {devices/lab_pin.sym} 2620 2110 0 1 {name=lh72 lab=vss}
+T {takes the reset's turn-off charge as en rises} 2650 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 2080 0 0 {name=MNlsw L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3060 2050 0 1 {name=lh81 lab=lsrc}
+C {devices/lab_pin.sym} 3020 2080 0 0 {name=lh82 lab=loff}
+C {devices/lab_pin.sym} 3060 2110 0 1 {name=lh83 lab=vss}
+C {devices/lab_pin.sym} 3060 2080 0 1 {name=lh84 lab=vss}
+T {opens MNlon once lon is up, so the hold draws nothing in regulation; minimum and in the source, as a gate of MNlon's size on loff took lon's rise into loff} 3100 2060 0 0 0.2 0.2 {}
