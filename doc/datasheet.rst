@@ -271,6 +271,38 @@ before the clock generator was reworked, read 46.6 mV, and a run of revision 461
 the same capacitors in another order, read 61.2 mV. Mismatch samples at tt fell in both modes (46 to 64 mV in
 the run of 622a2e7). Both are well within the limit, and the ripple row takes its worst corner.
 
+Idle current by block
+---------------------
+
+The idle bench reads each block's own supply current through a 0 V source (the top level's cell vpp_core has
+one supply port per block, and vpp_gen ties them all to vdd) and averages it over the same whole limit cycle as
+the total. The divider draws from VPP, so its current is referred to vdd by the ideal ratio of 3 of the
+two-stage pump, and what the pump draws beyond that is its own loss in the bursts. The figures below are from
+the idle run of revision 38b3865 at tt (run folder ``/tmp/runs/idle/c1/idle``, extracted pump), which removed the
+static current of the vcoctl's vctl hold. The CI run above predates that change.
+
+======================================================== ================ ================
+Block                                                    Current at tt    Budget
+======================================================== ================ ================
+vpp_bias, with the copies of I_ref it sources            20.1 uA          7 uA
+vpp_comp, with its valid timer                           14.0 uA          15 uA
+vpp_vcoctl                                               15.5 uA          12 uA (vcoctl 2, I_lo 10)
+vpp_vco                                                  5.9 uA           5 uA
+vpp_divider through the pump (3 x 1.99 uA)               6.0 uA           6 uA
+vpp_pump beyond the divider, vpp_clkgen, vpp_pump_wells  0.5 uA           11 uA (bursts and leakage)
+Total                                                    61.9 uA          56 uA
+======================================================== ================ ================
+
+vpp_bias sources one copy of I_ref (5.2 uA at tt in the bias bench) into the comparator and one into vcoctl,
+which the budget counts in neither, so its own reference, divider and OTA draw about 9.8 uA. vcoctl carries
+I_lo (10.3 uA), the 2 uA diode that mirrors it, the 2 uA input pair and its bias detector. The valid timer's
+mirror conducts only while it empties its capacitor after en rises, so the timer adds nothing in the limit
+cycle. Without a load a burst lasts 10 to 40 ns, one or two pump half periods every 28 us, so the bursts cost
+little.
+
+The bench averages one limit cycle, whose length depends on numerical detail (28 or 39 us at tt), so the total
+moves by a few uA with it while the static blocks agree within 0.2 uA (see the failure notes).
+
 Enable and ready timing
 -----------------------
 

@@ -346,3 +346,40 @@ Ramp energy against the fixed clock
    halves of each driver's holding pair conduct, which costs more over the fast VCO's many ramp cycles than on
    the fixed clock. The row gates nothing and is left as measured. Shortening the dead time again would undo the
    capacitors that keep the predriver nodes within the rails.
+
+Idle figure moved by the supply sense sources
+   The idle bench averages one whole limit cycle. With a 0 V sense source in each block's supply, the same circuits
+   read 66.2 uA at tt against 68.9 uA through vpp_gen alone (runs ``/tmp/runs/idle/split_idle_tt`` of revision
+   e463354 and ``/tmp/runs/idle/base_idle_tt`` of 1377dfa). The first decision after en came at 194 against 304 ns,
+   and the cycle that followed lasted 39 against 28 us. In the 39 us cycle the pump drew 3.5 uA, less than the
+   divider's 6.0 uA through it, so over that one cycle the pump was not in its steady state. The block ports alone
+   change nothing: vpp_gen over vpp_core read 68.935 uA, as before. The later runs fell in the 28 us cycle, in
+   which the pump draws 6.2 to 6.7 uA.
+
+Static current of the vctl hold
+   The hold that keeps vctl at vss until MPlo conducts is a ratioed detector, and its long pull-down drew 7.1 uA at
+   tt for as long as en was high, against a budget of 2 uA for the whole of vcoctl beyond I_lo. Gating that
+   device's gate by loff put its gate (about 30 fF) on loff, and lon's rise lifted loff to 2.00 V at ff (1.998 V
+   across the device). The switch now sits in its source, at minimum size, so the pull-down opens once lon is up,
+   and a reset device driven by en_n rearms the hold. That device alone pulled lon 19 mV below vss as en rose
+   (1.999 V on MPlon at ff), and lon carries 18 fF. stress_1v8 reads 1.994 V at ff, in the clock generator as
+   before, and the idle current fell from 68.9 to 61.9 uA at tt in the same 28 us cycle.
+
+VCO bias branch at a quarter
+   The VCO's vp branch runs at half a starving device (5.3 uA at tt). At a quarter (MNb 1 um, MPb 2 um) it saved
+   3.0 uA of idle current at tt, but vp then fell more slowly after en rose, and the first full pump clock at ss
+   came at 96.0 ns against 86.9 ns (limit 100, both with the control mirror below). The branch stays at half.
+
+Control mirror at 0.6 I_ref
+   The bias sends a full copy of I_ref into vcoctl, which needs only 0.8 I_ref for its tail and its I_lo diode.
+   Mctl at 0.6 of Mref's width gave 0.66 I_ref, most likely from its larger drain-source voltage, and vcoctl drew
+   1.4 uA more. At W = 2.2 um with MNref at three fingers it saved 1.7 uA at tt, but the slower start of the vcoctl
+   mirrors moved the first full pump clock at ss from 83.3 to 86.9 ns. With the clock generator's latch resting in
+   the slower phase the start-up at ss is already 92.4 ns (see below), so the copy stays at I_ref.
+
+Start-up figure set by the latch's resting phase
+   The startup bench leaves the clock generator's latch to the operating point. When it rests in the phase that the
+   stopped ring also holds, valid moves no driver and the first full clock needs two ring edges. At tt the revision
+   38b3865 fell in that phase and read 66.0 ns against 59.3 ns. With the latch preset to that phase the unchanged
+   circuits of revision 1377dfa read 92.4 ns at ss and 66.0 ns at tt (run ``/tmp/runs/idle/base_su_slow``), against
+   83.3 and 59.3 ns in the other phase. The row still holds, with 7.6 ns to spare at ss.

@@ -167,7 +167,7 @@ figures are in `doc/crossings.rst`.
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each; vpp_pump_wells holds the kit's parasitic well devices of the drawn pump, which Magic does not extract |
 | `layout/` | the Magic Tcl script that draws the pump core and its final drivers, the finger merge of its extraction, and the render of the layout picture |
-| `spice/vpp_gen.spice` | top level, leaf instances only |
+| `spice/vpp_gen.spice` | top level, leaf instances only: vpp_core with a supply port per block, and vpp_gen over it on one vdd |
 | `benches/` | ngspice testbenches, one per figure group |
 | `vppmeas/` | measurement code: ramp, limit cycles, efficiency, idle current, device stress |
 | `vppmodel/` | the model of the generator: pump, VCO, detector and overhead fitted to the block decks of `benches/model/`, the model bench and the comparison with transistor runs |
