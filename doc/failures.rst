@@ -346,3 +346,73 @@ Ramp energy against the fixed clock
    halves of each driver's holding pair conduct, which costs more over the fast VCO's many ramp cycles than on
    the fixed clock. The row gates nothing and is left as measured. Shortening the dead time again would undo the
    capacitors that keep the predriver nodes within the rails.
+
+Long VCO, stress and pump-well runs in CI
+   The vco bench held VPP at 0 V for 2.5 us and at target for 3.1 us and counted 30 and 20 periods, although with
+   full boost the ring is steady 0.2 us after en. It runs three times at each corner, once for its rows and once for
+   each planted fault aimed at them. VPP now steps to 3.3 V at 0.7 us, each point counts ten periods, and the run
+   stops at 2.8 us. At target the boost mirror's diode node and tap_hi lag the step, and the rate comes within 0.05 %
+   of its final value about 1.1 us after it at tt and ff, so the target window opens 1.3 us after the step. Against
+   revision 1377dfa, f_vpp0_mhz moved by -0.005, -0.009 and -0.003 MHz at tt, ss and ff (58.263, 47.334 and 65.883
+   MHz in the runs of revision c0d8cfd) and f_target_mhz by at most 0.0003 MHz (20.311, 16.849 and 21.224 MHz). At
+   the six crossings of the specification's ranges both figures stayed within 0.004 MHz. One run took 25, 24 and 27
+   CPU seconds at tt, ss and ff against 63, 56 and 65, and the bench with its two faults took 244 CPU seconds over
+   the three corners against 551. Both faults are still caught at every corner. The unity boost mirror reads 23.2,
+   18.8 and 23.4 MHz at VPP = 0 V (23.5, 19.0 and 24.0 MHz before), since its ten slow periods now run past the step,
+   and the half-width vctl diode reads 41.2, 35.8 and 43.2 MHz at target, as before. The first order tried held VPP
+   at 3.3 V from the start and stepped it to 0 V later. It was dropped because the diode node of the boost mirror is
+   then held at vdd until the bias detector releases it, and only the small current of the pair's off side pulls it
+   down, so at ss the rate at target stayed near 16.61 MHz for 1.5 us and reached its final 16.85 MHz only 4.5 us
+   after en.
+
+   A shorter stress run was measured and not kept. The worst 5 V stress comes within 0.4 us of the start at every
+   corner, and so does the worst 1.8 V stress at ff. At ss the worst 1.8 V stress comes where the ramp ends (2.74
+   us), and at tt it comes from the first burst after the ramp (1.8261 V at 5.63 us, against 1.8257 V during the
+   ramp). The first burst at ss comes at 7.35 us, so a run that keeps a burst at every corner must last about 8 us.
+   An 8 us run named the same worst devices as the 10 us run at tt, ss and ff, with stress_1v8 at 1.8261, 1.6881 and
+   1.9944 V and v5_stress at 3.2086, 3.6526 and 3.2883 V, each within 0.2 mV, and it took 133, 213 and 100 CPU
+   seconds against 198, 270 and 141. The row substrate_ramp, however, is the mean over the whole run of a current
+   whose charge is delivered during the ramp (the charge at 6 us is within 1 % of that at 10 us at every corner), so
+   it rose with the shorter run from 0.149, 0.180 and 0.488 uA to 0.185, 0.224 and 0.608 uA.
+
+   The pump-well run was not cut either. Its parked figure is a mean over the whole run while VPP falls from 3.3 V to
+   0.56 V, and the shorted pump's substrate current still falls after 4.5 us (its mean over 3.5 to 4.5 us is 2.1 %
+   above that over 4.5 to 5.5 us at tt and 7.8 % at ss). A 4.5 us run would raise substrate_parked by about a fifth
+   (0.0155 to 0.0187 uA at tt) and save about a fifth of the 57 to 64 CPU seconds that a corner takes.
+
+Idle figure moved by the supply sense sources
+   The idle bench averages one whole limit cycle. With a 0 V sense source in each block's supply, the same circuits
+   read 66.2 uA at tt against 68.9 uA through vpp_gen alone (runs ``/tmp/runs/idle/split_idle_tt`` of revision
+   e463354 and ``/tmp/runs/idle/base_idle_tt`` of 1377dfa). The first decision after en came at 194 against 304 ns,
+   and the cycle that followed lasted 39 against 28 us. In the 39 us cycle the pump drew 3.5 uA, less than the
+   divider's 6.0 uA through it, so over that one cycle the pump was not in its steady state. The block ports alone
+   change nothing: vpp_gen over vpp_core read 68.935 uA, as before. The later runs fell in the 28 us cycle, in
+   which the pump draws 6.2 to 6.7 uA.
+
+Static current of the vctl hold
+   The hold that keeps vctl at vss until MPlo conducts is a ratioed detector, and its long pull-down drew 7.1 uA at
+   tt for as long as en was high, against a budget of 2 uA for the whole of vcoctl beyond I_lo. Gating that
+   device's gate by loff put its gate (about 30 fF) on loff, and lon's rise lifted loff to 2.00 V at ff (1.998 V
+   across the device). The switch now sits in its source, at minimum size, so the pull-down opens once lon is up,
+   and a reset device driven by en_n rearms the hold. That device alone pulled lon 19 mV below vss as en rose
+   (1.999 V on MPlon at ff), and lon carries 18 fF. stress_1v8 reads 1.994 V at ff, in the clock generator as
+   before, and the idle current fell from 68.9 to 61.9 uA at tt in the same 28 us cycle.
+
+VCO bias branch at a quarter
+   The VCO's vp branch runs at half a starving device (5.3 uA at tt). At a quarter (MNb 1 um, MPb 2 um) it saved
+   3.0 uA of idle current at tt, but vp then fell more slowly after en rose, and the first full pump clock at ss
+   came at 96.0 ns against 86.9 ns (limit 100, both with the control mirror below). The branch stays at half.
+
+Control mirror at 0.6 I_ref
+   The bias sends a full copy of I_ref into vcoctl, which needs only 0.8 I_ref for its tail and its I_lo diode.
+   Mctl at 0.6 of Mref's width gave 0.66 I_ref, most likely from its larger drain-source voltage, and vcoctl drew
+   1.4 uA more. At W = 2.2 um with MNref at three fingers it saved 1.7 uA at tt, but the slower start of the vcoctl
+   mirrors moved the first full pump clock at ss from 83.3 to 86.9 ns. With the clock generator's latch resting in
+   the slower phase the start-up at ss is already 92.4 ns (see below), so the copy stays at I_ref.
+
+Start-up figure set by the latch's resting phase
+   The startup bench leaves the clock generator's latch to the operating point. When it rests in the phase that the
+   stopped ring also holds, valid moves no driver and the first full clock needs two ring edges. At tt the revision
+   38b3865 fell in that phase and read 66.0 ns against 59.3 ns. With the latch preset to that phase the unchanged
+   circuits of revision 1377dfa read 92.4 ns at ss and 66.0 ns at tt (run ``/tmp/runs/idle/base_su_slow``), against
+   83.3 and 59.3 ns in the other phase. The row still holds, with 7.6 ns to spare at ss.
