@@ -416,3 +416,47 @@ Start-up figure set by the latch's resting phase
    38b3865 fell in that phase and read 66.0 ns against 59.3 ns. With the latch preset to that phase the unchanged
    circuits of revision 1377dfa read 92.4 ns at ss and 66.0 ns at tt (run ``/tmp/runs/idle/base_su_slow``), against
    83.3 and 59.3 ns in the other phase. The row still holds, with 7.6 ns to spare at ss.
+
+Pump law fitted on a moving VPP
+   The model's pump deck swept VPP from 0 to 4.6 V in 3 us, 1.5 V/us, and the pump's inner nodes lag such a
+   sweep: at ss, 17.4 MHz and 3.25 V it delivered 666 uA against 862 uA with VPP held, and drew 4.0 times its
+   output from vdd against 3.3 times. Fitted on the sweep, the model's packet at the trip was 18.7 pC against about
+   25 pC in the transistors' bursts, so its ripple at ss was one 19 mV packet against 43 mV and its efficiency at
+   200 uA 49.4 % against 54.5 % (CI run of 1377dfa). The deck now holds VPP at eleven levels, 0.3 us each, and
+   the law is fitted on the last 0.15 us of every level (block runs in ``/tmp/m/blk`` on the circuits of 1377dfa).
+   The law cannot follow a step of about 14 % in the current between 2.9 and 3.1 V, which is in every corner's
+   runs; it reads 5 % low at 3.25 V and 5 to 9 % high below 2.9 V, so the model's ramp is 5 to 7 % fast.
+
+One packet a burst in the model
+   The model moved each packet at the edge that started it, took the comparator's delay from a 120 mV step (13 ns
+   at ss) and started the clock 1 ps after run rose. Its bursts therefore stopped after the packet that crossed
+   the trip. The transistors at ss and 200 uA let two packets through: run falls 24 ns after VPP crosses the trip,
+   since the packet ends only 8 mV past it, and the ring's first edge comes 33 ns after run rises, so VPP droops
+   8 mV before the first packet (``/tmp/m/r_ss``, regulation with the clock, tap and phases saved). The model now
+   lets each packet settle with the pump's time constant, stops the clock at delay + A / overdrive after the
+   crossing, from packets of 5 to 63 mV applied to the detector's copies, and restarts the ring after the delay
+   that the VCO deck measures with run toggled.
+
+Comparator law on the slow sweeps
+   A first fit applied the same delay + A / overdrive law to the slow sweeps, solving for the overdrive that a
+   0.2 mV/ns ramp reaches by the time the comparator decides. The fit did not settle: the trips moved 12 mV down,
+   the delay at large overdrive went to -4.9 ns, and the packet residuals grew from 4 to 10 ns rms (ss). The
+   comparator decides on a slow ramp far sooner than the law at that small overdrive gives, so the sweeps are now
+   corrected with the delay of large overdrive only, and the packets within 5 mV of a trip are left out of the
+   fit (at 3 mV one copy took 89 ns).
+
+Static current of the stopped ring
+   The model took the VCO side's static current from the intercept of its supply current against frequency, 29
+   uA at tt, but with run low the stopped ring, the control and the bias draw 48 uA. The pump's drivers and the
+   clock generator also draw about 34 uA at ff with the pump parked (at 85 C). The model's idle current was 77
+   against 101 uA at tt and 10 uA, and its efficiency at ff 3.2 to 3.4 points high at 200 and 500 uA. Both
+   currents are now measured with run low, the first on the VCO deck, the second over the last 0.1 us of a
+   0.3 us park in the pump deck. The first 0.2 us of the park hold the tail of the last packet (186 uA into VPP
+   in the first 50 ns at tt, 5 uA after 0.25 us), which the law already counts.
+
+Spread from eight detector copies
+   Spread over the eight copies of one detector deck, each run through its own limit cycle, the model's window at
+   10 uA reached 15 to 21 mV below the samples' at its low end: the copies' trips spread by 9.1 mV at tt, against
+   about 2.4 mV in the lowest VPP of the eight regulation samples. The same deck with seeds 2 and 3 gave 6.3 and
+   7.5 mV, and the 24 copies together 7.4 mV, which brought every end at tt within 13 mV. One deck of 24 copies
+   took 370 s a corner against 60 s for eight, so the model bench runs the eight-copy deck with three seeds.

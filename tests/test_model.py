@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from vppmodel import Detector, Generator, ModelError, Overhead, Pump, Vco
+from vppmodel.bench import join_detectors
 from vppmodel.generator import RESTART_S
 
 # block laws
@@ -349,3 +350,18 @@ def test_spread_widens_the_ripple_by_three_sigma():
     spread = gen.spread(500e-6)
     assert spread["vpp_low_v"] == pytest.approx(figures["vpp_min_v"] - 0.015, abs=1e-9)
     assert spread["vpp_high_v"] == pytest.approx(figures["vpp_max_v"] + 0.015, abs=1e-9)
+
+
+def test_detector_runs_join_with_their_copies_renumbered():
+    def run(trips, valid):
+        stops, starts, packets = detector_deck(trips, np.asarray(trips) - 0.01, 8e-9, 150e-12)
+        return {"stops": np.array(stops), "starts": np.array(starts), "packets": np.array(packets),
+                "valid_s": valid, "comparator_a": 10e-6, "divider_a_per_v": 0.6e-6}
+
+    first, second = run([3.250, 3.256, 3.262], 190e-9), run([3.253, 3.259], 210e-9)
+    joined = join_detectors([first, second])
+    assert joined["stops"].shape == (2, 5)
+    assert set(joined["packets"][:, 0]) == {0, 1, 2, 3, 4}
+    assert joined["valid_s"] == pytest.approx(200e-9)
+    detector = Detector.fit(joined["stops"], joined["starts"], joined["packets"], 50e-9)
+    assert [trip for trip, _ in detector.copies] == pytest.approx([3.250, 3.256, 3.262, 3.253, 3.259])

@@ -31,6 +31,9 @@ RAMP_LOAD_A = 200e-6
 RAMP_FINAL_S = 1e-6
 LOADS_A = (10e-6, 200e-6, 500e-6, 1e-3, 2e-3)
 SPREAD_LOADS_A = (10e-6, 500e-6)
+# three runs of the eight-copy detector deck: eight copies give their sigma only to about a quarter, and one
+# deck of 24 takes six times as long as one of eight
+DETECTOR_SEEDS = (1, 2, 3)
 # run stops the VCO's five-stage ring at its first stage, so an edge already past it still reaches clk up to
 # one stage delay, a fifth of a half period, after run falls
 RING_STAGES = 5
@@ -38,14 +41,21 @@ RING_STAGES = 5
 FAILED = re.compile(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open")
 
 
-def write_deck(source, folder, settings=None):
-    """A block deck with the corner's header, the cells and the top level in place of its own includes."""
+def write_deck(source, folder, settings=None, seed=None):
+    """A block deck with the corner's header, the cells and the top level in place of its own includes; a seed
+    replaces the header's own, so that copies with mismatch draw afresh."""
     lines = source.read_text().splitlines()
     body = [line for line in lines[1:] if not re.match(r"\s*\.include\b", line, re.I)]
-    includes = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-                f'.include "{Path.cwd() / TOP}"']
-    params = [f".param {name}={value}" for name, value in (settings or {}).items()]
     folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if seed is not None:
+        text, found = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", header.read_text())
+        if found != 1:
+            raise ModelError(f"{header}: no single .option seed line to replace")
+        header = folder / "header.spice"
+        header.write_text(text)
+    includes = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{Path.cwd() / TOP}"']
+    params = [f".param {name}={value}" for name, value in (settings or {}).items()]
     deck = folder / source.name
     deck.write_text("\n".join([lines[0], *includes, *params, *body]) + "\n")
     return deck
@@ -69,9 +79,22 @@ def simulate_blocks(folder, vdd_v):
     """Each block deck at this corner, the pump at the clocks that the VCO gives."""
     simulate(write_deck(DECKS / "vco.sp", folder / "vco"))
     swept = vco_points(folder / "vco", vdd_v, VCO_EN_S)
-    simulate(write_deck(DECKS / "detector.sp", folder / "detector"))
+    for seed in DETECTOR_SEEDS:
+        simulate(write_deck(DECKS / "detector.sp", folder / f"detector_{seed}", seed=seed))
     for f_hz in pump_frequencies(Vco.fit(swept["vpp_v"], swept["f_hz"])):
         simulate(write_deck(DECKS / "pump.sp", folder / f"pump_{f_hz / 1e6:.2f}mhz", {"fclk": f"{f_hz:.6g}"}))
+
+
+def join_detectors(runs):
+    """The copies of several detector runs as one set, with the mean of their valid time and currents."""
+    offsets = np.cumsum([0] + [run["stops"].shape[1] for run in runs[:-1]])
+    packets = [run["packets"] + np.array([offset, 0, 0, 0, 0, 0]) for run, offset in zip(runs, offsets)
+               if len(run["packets"])]
+    joined = {"stops": np.concatenate([run["stops"] for run in runs], axis=1),
+              "starts": np.concatenate([run["starts"] for run in runs], axis=1),
+              "packets": np.concatenate(packets) if packets else np.empty((0, 6))}
+    joined |= {name: float(np.mean([run[name] for run in runs])) for name in ("valid_s", "comparator_a", "divider_a_per_v")}
+    return joined
 
 
 def fit(folder, vdd_v):
@@ -79,7 +102,7 @@ def fit(folder, vdd_v):
     swept = vco_points(folder / "vco", vdd_v, VCO_EN_S)
     vco = Vco.fit(swept["vpp_v"], swept["f_hz"], restart_halves=swept["restart_halves"], gate_halves=1 / RING_STAGES)
 
-    found = detector_points(folder / "detector", vdd_v)
+    found = join_detectors([detector_points(folder / f"detector_{seed}", vdd_v) for seed in DETECTOR_SEEDS])
     start_s = max(found["valid_s"], swept["first_clock_s"])
     detector = Detector.fit(found["stops"], found["starts"], found["packets"], start_s)
 

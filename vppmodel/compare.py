@@ -23,7 +23,7 @@ from .bench import RAMP_EN_S, RAMP_LOAD_A, SPREAD_LOADS_A, fit
 
 CORNERS = ("tt", "ss", "ff")
 REGULATION_RULE = "======  =======  ===============  ===============  ===============  ===============  ========="
-SPREAD_RULE = "======  =====  ==================  =================="
+SPREAD_RULE = "======  ======  ==================  =================="
 LOADS_A = (10e-6, 200e-6, 500e-6, 1e-3, 2e-3)
 FIGURES = ("vpp_min_v", "vpp_max_v", "ripple_mv", "efficiency_pct")
 COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
@@ -118,7 +118,7 @@ def table(runs, models, ci):
               f"figures are those of the last {SETTLED_WINDOW_S * 1e6:g} us of the run.", ""]
     if ci:
         lines += ["VPP window over mismatch, 8 samples against the model's copies (V)", "",
-                  SPREAD_RULE, "corner  load   low, samples/model  high, samples/model", SPREAD_RULE]
+                  SPREAD_RULE, "corner  load    low, samples/model  high, samples/model", SPREAD_RULE]
         for corner in CORNERS:
             for load_a in SPREAD_LOADS_A:
                 found = ci.get((corner, load_a))
@@ -126,7 +126,8 @@ def table(runs, models, ci):
                     raise ModelError(f"the sign-off values hold no vpp_low and vpp_high at {corner} and "
                                      f"{load_a * 1e6:g} uA")
                 model = models[corner].spread(load_a)
-                lines.append(f"{corner:<6}  {load_a * 1e6:<3.0f}uA  {found['vpp_low_v']:.3f} / {model['vpp_low_v']:.3f}"
+                load = f"{load_a * 1e6:.0f} uA"
+                lines.append(f"{corner:<6}  {load:<6} {found['vpp_low_v']:.3f} / {model['vpp_low_v']:.3f}"
                              f"       {found['vpp_high_v']:.3f} / {model['vpp_high_v']:.3f}")
         lines += [SPREAD_RULE, ""]
     return "\n".join(lines)

@@ -1,6 +1,6 @@
 * model: trip, release, stop delay and mismatch of divider and comparator, and the start after en
-* twenty-four detectors with mismatch on a common vpp, since eight give their sigma only to about a quarter;
-* the model bench reads detector.dat
+* eight detectors with mismatch on a common vpp; the model bench runs the deck with three seeds and reads
+* detector.dat
 
 .param MC_MM_SWITCH=1
 
@@ -56,22 +56,6 @@ x5 vdd vddc en vref vpp run5 valid5 detector
 x6 vdd vddc en vref vpp run6 valid6 detector
 x7 vdd vddc en vref vpp run7 valid7 detector
 x8 vdd vddc en vref vpp run8 valid8 detector
-x9 vdd vddc en vref vpp run9 valid9 detector
-x10 vdd vddc en vref vpp run10 valid10 detector
-x11 vdd vddc en vref vpp run11 valid11 detector
-x12 vdd vddc en vref vpp run12 valid12 detector
-x13 vdd vddc en vref vpp run13 valid13 detector
-x14 vdd vddc en vref vpp run14 valid14 detector
-x15 vdd vddc en vref vpp run15 valid15 detector
-x16 vdd vddc en vref vpp run16 valid16 detector
-x17 vdd vddc en vref vpp run17 valid17 detector
-x18 vdd vddc en vref vpp run18 valid18 detector
-x19 vdd vddc en vref vpp run19 valid19 detector
-x20 vdd vddc en vref vpp run20 valid20 detector
-x21 vdd vddc en vref vpp run21 valid21 detector
-x22 vdd vddc en vref vpp run22 valid22 detector
-x23 vdd vddc en vref vpp run23 valid23 detector
-x24 vdd vddc en vref vpp run24 valid24 detector
 
 * one more with vpp at 0 V, as at the start of a ramp, for the time from en to valid
 vzero vpp_zero 0 0
@@ -79,8 +63,7 @@ x0 vdd vdd en vref vpp_zero run0 valid0 detector
 
 .tran 0.1n {tpacket+4*tevery} 0 0.5n
 .save v(en) v(vpp) i(vsweep) i(vsup_comp) v(valid0)
-+ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8) v(run9) v(run10) v(run11) v(run12)
-+ v(run13) v(run14) v(run15) v(run16) v(run17) v(run18) v(run19) v(run20) v(run21) v(run22) v(run23) v(run24)
++ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8)
 
 .control
 set wr_singlescale
@@ -92,8 +75,7 @@ let w_ivpp = -i(vsweep)
 let w_icomp = -i(vsup_comp)
 let w_valid = v(valid0)
 wrdata detector.dat w_en w_vpp w_ivpp w_icomp w_valid
-+ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8) v(run9) v(run10) v(run11) v(run12)
-+ v(run13) v(run14) v(run15) v(run16) v(run17) v(run18) v(run19) v(run20) v(run21) v(run22) v(run23) v(run24)
-echo "tsettle $&tsettle tfall $&tfall tpacket $&tpacket tevery $&tevery tau $&tau vpre $&vpre vp1 $&vp1 vp2 $&vp2 vp3 $&vp3 vp4 $&vp4 copies 24" > detector.meta
++ v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8)
+echo "tsettle $&tsettle tfall $&tfall tpacket $&tpacket tevery $&tevery tau $&tau vpre $&vpre vp1 $&vp1 vp2 $&vp2 vp3 $&vp3 vp4 $&vp4 copies 8" > detector.meta
 .endc
 .end
