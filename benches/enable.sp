@@ -36,9 +36,10 @@ let vpp_peak_v = 0
 let rise_v = 0
 let valid_max_ns = 0
 let ready_low_ok = 0
+let vpp_peak_near_v = 0
 
-* 3.26 and 3.33 V near target, then 0 V for ready
-foreach preset 3.26 3.33 0
+* 3.26 and 3.33 V near target, 3.28 and 3.29 V where a packet once passed after valid, then 0 V for ready
+foreach preset 3.26 3.33 3.28 3.29 0
   alterparam vpreset = $preset
   reset
   save v(en) v(vpp) v(ready) v(xgen.valid) v(xgen.phi1p) v(xgen.phi1n) v(xgen.phi2p) v(xgen.phi2n)
@@ -61,19 +62,24 @@ foreach preset 3.26 3.33 0
   let wait_ns = (t_valid - t_en) * 1e9
   echo preset $preset edges $&count valid_ns $&wait_ns peak_v $&peak ready_max_v $&ready_max
 
+  let in_pair = ($preset eq 3.26) or ($preset eq 3.33)
   if $preset > 0
+    let const.vpp_peak_near_v = (const.vpp_peak_near_v + peak + abs(const.vpp_peak_near_v - peak)) / 2
+  end
+  if in_pair
     let const.edges_rise = const.edges_rise + count
     let const.vpp_peak_v = (const.vpp_peak_v + peak + abs(const.vpp_peak_v - peak)) / 2
     let rise = peak - $preset
     let const.rise_v = (const.rise_v + rise + abs(const.rise_v - rise)) / 2
     let const.valid_max_ns = (const.valid_max_ns + wait_ns + abs(const.valid_max_ns - wait_ns)) / 2
-  else
+  end
+  if $preset eq 0
     let const.ready_low_ok = ready_max lt 0.1 * const.half
   end
   destroy all
 end
 
 setplot const
-print edges_rise vpp_peak_v rise_v valid_max_ns ready_low_ok
+print edges_rise vpp_peak_v rise_v valid_max_ns ready_low_ok vpp_peak_near_v
 .endc
 .end

@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 2220 200 0 1 {name=l28 lab=vss}
 T {first stage tail, 6 uA} 2240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=M1 L=1.5 W=12 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 170 0 1 {name=l29 lab=oa}
-C {devices/lab_pin.sym} 2480 200 0 0 {name=l30 lab=tap}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l30 lab=tapin}
 C {devices/lab_pin.sym} 2520 230 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l32 lab=vss}
 T {area sets most of the offset, kept small for the tap load} 2540 140 0 0 0.2 0.2 {}
@@ -324,7 +324,7 @@ T {a quarter of ibias, off until the bias starts} 760 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2250 0 0 {name=Ctim model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 2220 0 0 {name=l2016 lab=tcap}
 C {devices/lab_pin.sym} 1000 2280 0 0 {name=l2017 lab=vss}
-T {200 fF: valid after the tap has recovered from the enable kick at 3.33 V, every corner} 1040 2230 0 0 0.2 0.2 {}
+T {200 fF: valid about 60 ns after M1 moves onto the tap, every corner} 1040 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 2250 0 0 {name=MPv1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2220 0 1 {name=l2018 lab=vdd}
 C {devices/lab_pin.sym} 1280 2250 0 0 {name=l2019 lab=tcap}
@@ -507,3 +507,59 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3250 0 0 {name=Cenl model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2800 3220 0 0 {name=l2141 lab=enb_late}
 C {devices/lab_pin.sym} 2800 3280 0 0 {name=l2142 lab=vss}
 T {20 fF: enb_late stays within the rails as enp rises} 2840 3230 0 0 0.2 0.2 {}
+T {input select: M1 sits on vref_f while the tails start, so their channel charge is not drawn from the tap} 400 3390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3500 0 0 {name=MPsel1 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 3470 0 1 {name=l3000 lab=vdd}
+C {devices/lab_pin.sym} 380 3500 0 0 {name=l3001 lab=tcap}
+C {devices/lab_pin.sym} 420 3530 0 1 {name=l3002 lab=settle}
+C {devices/lab_pin.sym} 420 3500 0 1 {name=l3003 lab=vdd}
+T {lvt: trips near 1 V of tcap even at 1.62 V and -20 C} 440 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3500 0 0 {name=MNsel1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3470 0 1 {name=l3004 lab=settle}
+C {devices/lab_pin.sym} 680 3500 0 0 {name=l3005 lab=tcap}
+C {devices/lab_pin.sym} 720 3530 0 1 {name=l3006 lab=vss}
+C {devices/lab_pin.sym} 720 3500 0 1 {name=l3007 lab=vss}
+T {weak: settle rises about 60 ns ahead of valid, once the tails have started} 740 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3500 0 0 {name=MPsel2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3470 0 1 {name=l3008 lab=vdd}
+C {devices/lab_pin.sym} 980 3500 0 0 {name=l3009 lab=settle}
+C {devices/lab_pin.sym} 1020 3530 0 1 {name=l3010 lab=settleb}
+C {devices/lab_pin.sym} 1020 3500 0 1 {name=l3011 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 3500 0 0 {name=MNsel2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3470 0 1 {name=l3012 lab=settleb}
+C {devices/lab_pin.sym} 1280 3500 0 0 {name=l3013 lab=settle}
+C {devices/lab_pin.sym} 1320 3530 0 1 {name=l3014 lab=vss}
+C {devices/lab_pin.sym} 1320 3500 0 1 {name=l3015 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3500 0 0 {name=MPsel3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3470 0 1 {name=l3016 lab=vdd}
+C {devices/lab_pin.sym} 1580 3500 0 0 {name=l3017 lab=settleb}
+C {devices/lab_pin.sym} 1620 3530 0 1 {name=l3018 lab=refoff}
+C {devices/lab_pin.sym} 1620 3500 0 1 {name=l3019 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 3500 0 0 {name=MNsel3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3470 0 1 {name=l3020 lab=refoff}
+C {devices/lab_pin.sym} 1880 3500 0 0 {name=l3021 lab=settleb}
+C {devices/lab_pin.sym} 1920 3530 0 1 {name=l3022 lab=vss}
+C {devices/lab_pin.sym} 1920 3500 0 1 {name=l3023 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 3500 0 0 {name=MPsel4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 3470 0 1 {name=l3024 lab=vdd}
+C {devices/lab_pin.sym} 2180 3500 0 0 {name=l3025 lab=refoff}
+C {devices/lab_pin.sym} 2220 3530 0 1 {name=l3026 lab=tapselb}
+C {devices/lab_pin.sym} 2220 3500 0 1 {name=l3027 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3500 0 0 {name=MNsel4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 3470 0 1 {name=l3028 lab=tapselb}
+C {devices/lab_pin.sym} 2480 3500 0 0 {name=l3029 lab=refoff}
+C {devices/lab_pin.sym} 2520 3530 0 1 {name=l3030 lab=vss}
+C {devices/lab_pin.sym} 2520 3500 0 1 {name=l3031 lab=vss}
+T {one gate after refoff: vref_f lets go before the tap is taken} 2540 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 3500 0 0 {name=MPref L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 3470 0 1 {name=l3032 lab=vref_f}
+C {devices/lab_pin.sym} 2780 3500 0 0 {name=l3033 lab=refoff}
+C {devices/lab_pin.sym} 2820 3530 0 1 {name=l3034 lab=tapin}
+C {devices/lab_pin.sym} 2820 3500 0 1 {name=l3035 lab=vdd}
+T {minimum: vref_f has 1.8 pF and takes the start-up charge} 2840 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 3500 0 0 {name=MPtap L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 3470 0 1 {name=l3036 lab=tap}
+C {devices/lab_pin.sym} 3080 3500 0 0 {name=l3037 lab=tapselb}
+C {devices/lab_pin.sym} 3120 3530 0 1 {name=l3038 lab=tapin}
+C {devices/lab_pin.sym} 3120 3500 0 1 {name=l3039 lab=vdd}
+T {W 1: tapin follows the tap within a nanosecond, from about 0.8 V up, which is all a decision at 1.2 V needs} 3140 3480 0 0 0.2 0.2 {}
