@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 2220 3500 0 1 {name=l3027 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 3500 0 0 {name=MNsel4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 3470 0 1 {name=l3028 lab=tapselb}
 C {devices/lab_pin.sym} 2480 3500 0 0 {name=l3029 lab=refoff}
-C {devices/lab_pin.sym} 2520 3530 0 1 {name=l3030 lab=vss}
+C {devices/lab_pin.sym} 2520 3530 0 1 {name=l3030 lab=tapslow}
 C {devices/lab_pin.sym} 2520 3500 0 1 {name=l3031 lab=vss}
 T {one gate after refoff: vref_f lets go before the tap is taken} 2540 3480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 3500 0 0 {name=MPref L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -563,3 +563,13 @@ C {devices/lab_pin.sym} 3080 3500 0 0 {name=l3037 lab=tapselb}
 C {devices/lab_pin.sym} 3120 3530 0 1 {name=l3038 lab=tapin}
 C {devices/lab_pin.sym} 3120 3500 0 1 {name=l3039 lab=vdd}
 T {W 1: tapin follows the tap within a nanosecond, from about 0.8 V up, which is all a decision at 1.2 V needs} 3140 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 3500 0 0 {name=Ctapsel model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 3470 0 0 {name=l3040 lab=tapselb}
+C {devices/lab_pin.sym} 3400 3530 0 0 {name=l3041 lab=vss}
+T {20 fF: on the short path the fast refoff edge lifted tapselb past vdd} 3440 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 3500 0 0 {name=MNslow L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 3470 0 1 {name=l3042 lab=tapslow}
+C {devices/lab_pin.sym} 3680 3500 0 0 {name=l3043 lab=vdd}
+C {devices/lab_pin.sym} 3720 3530 0 1 {name=l3044 lab=vss}
+C {devices/lab_pin.sym} 3720 3500 0 1 {name=l3045 lab=vss}
+T {long, under MNsel4: tapselb falls over a few ns, so on the short path tapin does not step onto the tap fast enough to lift ob} 3740 3480 0 0 0.2 0.2 {}
