@@ -32,6 +32,7 @@ vpp_bias   V-to-I converter, I_ref = (2/3) vdd / R (about 5 uA), so the VCO curr
 vpp_divider nineteen res_high_po units with MIM compensation; tap at 7/19 (trip at VPP = 3.257 V) and
            tap_hi at 8/19 for the VCO control
 vpp_comp   two-stage comparator with an NMOS pair at 1.2 V, hysteresis, the valid delay and the ready latch
+           (the pair's tap input is held on vref_f until the tails have started)
 vpp_vcoctl maps tap_hi to the VCO control: full boost below about 2.5 V, none above about 3.2 V
 vpp_vco    five current-starved stages, one a NAND on run, so the ring stops in a fixed state
 vpp_clkgen latch that holds the pump phase while run or valid is low, non-overlap and tapered predrivers
@@ -275,11 +276,13 @@ Enable and ready timing
 -----------------------
 
 en rising starts the bias with a kick of its mirror gate line. The comparator's own valid signal, a fixed settle
-time after the bias start, holds the clock generator's latch and the ready set until the comparator has made
-its first decision, so no pump edge comes before it, and VPP preset at target does not overshoot. With VPP at
-0 V the first pump clock comes one ring period after valid. ready is set at the first trip after valid and stays
-set while en is high. en falling closes the latch, so the final drivers park in the phase they held and no
-packet is delivered.
+time after the bias start, holds the clock generator's latch and the ready set until the comparator has made its
+first decision, so no pump edge comes before it, and VPP preset at target does not overshoot. While the
+comparator's tails start, its tap input sits on vref_f, whose filter capacitor takes the input pair's channel
+charge, and it moves onto the tap shortly before valid, so the tap is not pulled low at the first decision. With
+VPP at 0 V the first pump clock comes one ring period after valid. ready is set at the first trip after valid
+and stays set while en is high. en falling closes the latch, so the final drivers park in the phase they held
+and no packet is delivered.
 
 The figures below are from the enable and re-enable benches of the same CI run (extracted pump).
 

@@ -243,3 +243,25 @@ bench. No limit of the specification was eased.
      - Partly mended by a slower turn-off edge at ff. Slower edges still and a wider holding PMOS were measured
        and not kept (design failures). Open at ss, 1.98 V and -20 C.
      - stress bench at ff and at the crossings
+   * - 32
+     - Row 20 continued. With valid at 192, 231 and 180 ns after en, a VPP preset up to 3.29 V at tt and ff
+       (3.28 V at ss) still got one packet after valid, and VPP peaked at 3.337 V at tt and 3.358 V at ff, 2 mV
+       under the 3.36 V goal. At valid the tap still stood about 12 mV low against vref_f. With M1 driven from an
+       ideal copy of the tap, the dip of the tap at ff fell from 22 to 10 mV, and with the vcoctl input driven the
+       same way, to 1 mV.
+     - moderate
+     - M1's gate (tapin) sits on vref_f while en is low and while the tails start, so the filter's 1.8 pF takes
+       the pair's channel charge. It moves onto the tap through a PMOS switch when the timer capacitor passes
+       about 1 V, 58 to 65 ns before valid. The step at the switch-over is a share of tap - vref_f and cannot
+       change the sign the comparator reads. vref_f now stands 8 to 9 mV low at valid (about 5 mV before), which
+       moves the first decision a few millivolts towards above. No preset from 3.26 to 3.33 V gets a packet at
+       any corner, and the highest preset that still does is 3.25 V at tt, 3.245 V at ss and 3.255 V at ff.
+       valid comes 3 to 4 ns later (196, 234 and 183 ns), the comparator's delay grows by 0.4 to 0.9 ns, the
+       divider's ramp delay by about 1 ns, and the comparator's current with en low by 0.41 uA at ff (leakage
+       of the lvt PMOS that times the switch-over). On the short path the switch-over chain's refoff dips 73 mV
+       below vss at ss and rises 14 mV above vdd at ff. The startup bench reads 66.0 ns at tt and 92.4 ns at ss
+       (59.3 and 83.3 ns before), because its operating point now parks d1a low and the first full clock waits
+       for the ring's second edge. The ring's first edge comes within 2 ns of where it did.
+     - row enable_peak_near at every corner (enable bench of revision 0112a54, presets 3.26, 3.28, 3.29 and 3.33 V:
+       3.330 V at tt, ss and ff against 3.337, 3.330 and 3.358 V on revision 1377dfa); rows enable_edges,
+       enable_peak, ready_low and startup; stress bench at tt, ss and ff (1.832, 1.693 and 1.994 V)

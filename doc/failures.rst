@@ -346,3 +346,30 @@ Ramp energy against the fixed clock
    halves of each driver's holding pair conduct, which costs more over the fast VCO's many ramp cycles than on
    the fixed clock. The row gates nothing and is left as measured. Shortening the dead time again would undo the
    capacitors that keep the predriver nodes within the rails.
+
+Input select on one skewed inverter
+   The first input select drove both switches of M1's gate from one skewed inverter on the timer capacitor. Its
+   output rose over some 60 ns, so the vref_f switch weakened while the tails were still starting, tapin fell
+   9 mV below vref_f, the tap took that step at the switch-over, and a preset of 3.26 V still got a packet at ff
+   (3.328 V). Three minimum inverters now sharpen the edge, and the vref_f switch opens one gate before the tap
+   switch closes.
+
+Input select late at ss
+   With a standard PMOS in the first inverter, the switch-over at ss (1.62 V, -20 C) waited until the timer
+   capacitor was a PMOS threshold below vdd, and came only 36 to 40 ns before valid for NMOS lengths of 0.5 to
+   2 um. An lvt PMOS of W 1 and L 0.35 moves it to 66 ns before valid at ss (67 ns at ff, 59 ns at tt). The same
+   lvt PMOS at L 1, tried against its leakage, left only 30 to 43 ns.
+
+tapselb lifted on the short path
+   With VPP at 0 V the short path empties the timer within a few nanoseconds, the switch-over chain switches
+   fast, and the refoff edge lifted tapselb to 2.063 V at ff in the stress bench, the only device of the
+   generator past 2.0 V. In the first 400 ns of that bench a 10 fF capacitor on tapselb left 1.995 V and 20 fF
+   left 1.989 V, so tapselb carries 20 fF.
+
+ob lifted as tapin steps onto a low tap
+   With VPP at 0 V the switch-over comes a few nanoseconds after en, and tapin fell from vref_f towards the tap
+   by 0.4 V in half a nanosecond. That edge, through M1 and the second stage, lifted ob to 2.049 V at ff (29 mV
+   past vdd at ss). A long MNsel4 (L 4 or 8 um) slowed tapselb but coupled the refoff edge into it through its
+   own gate, 130 to 290 mV past vdd. A minimum MNsel4 over a long NMOS (L 16 um, gate at vdd) lets tapselb fall
+   over a few nanoseconds, and ob stays within 2 mV of vdd at ff and 7 mV at ss in the first 250 ns of the
+   stress bench.
