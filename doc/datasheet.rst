@@ -24,21 +24,21 @@ Block diagram
                     |  run stops the ring  clk   holds the phase   phi1p/n phi2p/n  |
                     +---------------------------------------- vpp_divider (19 units) +
 
-========== ============================================================================================
-Cell       Function
-========== ============================================================================================
-vpp_bias   V-to-I converter, I_ref = (2/3) vdd / R (about 5 uA), so the VCO current follows vdd; the
-           filtered reference vref_f; a one-shot kick of the mirror gate line on en rising
+=========== ============================================================================================
+Cell        Function
+=========== ============================================================================================
+vpp_bias    V-to-I converter, I_ref = (2/3) vdd / R (about 5 uA), so the VCO current follows vdd; the
+            filtered reference vref_f; a one-shot kick of the mirror gate line on en rising
 vpp_divider nineteen res_high_po units with MIM compensation; tap at 7/19 (trip at VPP = 3.257 V) and
-           tap_hi at 8/19 for the VCO control
-vpp_comp   two-stage comparator with an NMOS pair at 1.2 V, hysteresis, the valid delay and the ready latch
-           (the pair's tap input is held on vref_f until the tails have started)
-vpp_vcoctl maps tap_hi to the VCO control: full boost below about 2.5 V, none above about 3.2 V
-vpp_vco    five current-starved stages, one a NAND on run, so the ring stops in a fixed state
-vpp_clkgen latch that holds the pump phase while run or valid is low, non-overlap and tapered predrivers
-vpp_pump   four final drivers, four 50 pF MIM flying capacitors, two cross-coupled stages of 5 V switches in
-           isolated wells with well selectors (drawn in Magic)
-========== ============================================================================================
+            tap_hi at 8/19 for the VCO control
+vpp_comp    two-stage comparator with an NMOS pair at 1.2 V, hysteresis, the valid delay and the ready latch
+            (the pair's tap input is held on vref_f until the tails have started)
+vpp_vcoctl  maps tap_hi to the VCO control: full boost below about 2.5 V, none above about 3.2 V
+vpp_vco     five current-starved stages, one a NAND on run, so the ring stops in a fixed state
+vpp_clkgen  latch that holds the pump phase while run or valid is low, non-overlap and tapered predrivers
+vpp_pump    four final drivers, four 50 pF MIM flying capacitors, two cross-coupled stages of 5 V switches in
+            isolated wells with well selectors (drawn in Magic)
+=========== ============================================================================================
 
 Ports
 -----
@@ -543,7 +543,7 @@ VCO current proportional to vdd
 
 Flying capacitors of 50 pF
    A cross-coupled switch cuts off when the difference of its two flying nodes falls to its threshold, so each
-   half period moves at most C (V' - |Vth| - 0.1 V) whatever the switch width. At ss, -20 C and 1.62 V that is
+   half period moves at most C (V' - Vth - 0.1 V) whatever the switch width. At ss, -20 C and 1.62 V that is
    about 0.4 V, and 500 uA at 3.3 V on an 18 MHz clock needs about 35 pF at the low capacitor corner. Four
    50 pF capacitors (200 pF in all, against 240 pF in the original) hold the slow corner with margin, and set
    the packet, and so the ripple, at the fast corner.

@@ -265,3 +265,60 @@ bench. No limit of the specification was eased.
      - row enable_peak_near at every corner (enable bench of revision 0112a54, presets 3.26, 3.28, 3.29 and 3.33 V:
        3.330 V at tt, ss and ff against 3.337, 3.330 and 3.358 V on revision 1377dfa); rows enable_edges,
        enable_peak, ready_low and startup; stress bench at tt, ss and ff (1.832, 1.693 and 1.994 V)
+   * - 33
+     - The model's ripple missed the transistors' by up to 55 %, low at nearly every load, and its efficiency at
+       ss by 5 points. Its pump law came from a VPP sweep that read the pump 20 % below its settled current at the
+       trip, its bursts ended with the packet that crossed the trip, and the clock restarted at once.
+     - moderate
+     - The pump law is fitted at held VPP levels. Each packet settles with the pump's time constant, the clock
+       stops delay + A / overdrive after the crossing (fitted on packets applied to the detector's copies), the
+       ring restarts after its measured delay, an edge within one ring stage of run falling is held and lands as
+       run rises, and the static currents are measured with the clock stopped.
+     - make compare (table in the datasheet); row model_ramp
+   * - 34
+     - The model's VPP window spread only the trip point, by the sigma of eight detector copies, and came out 33
+       to 55 mV narrower than the eight regulation samples.
+     - moderate
+     - Each detector copy runs its own limit cycle, and the window is taken as the sample rows take it (mean less
+       or plus three standard deviations). The detector deck runs with three seeds, 24 copies, since one set of
+       eight read a trip sigma of 9.1 mV against 6.3 and 7.5 mV from the others.
+     - make compare (window table in the datasheet)
+   * - 35
+     - CI measured at 208 CPU minutes on 8 cores in the review, over the 180 allowed, with the next work adding
+       rows.
+     - serious
+     - The vco bench reads ten settled periods a point after a step to target (56 % less CPU for the bench and the
+       two faults that rerun it). A shorter stress run and a shorter pump-well run were measured and not kept,
+       because both substrate figures are means over the whole run (design failures). The model bench grew by
+       about 3.5 CPU minutes a corner with its held pump levels and three detector runs.
+     - CI wall and CPU time in the closing note of this landing
+   * - 36
+     - The idle current rose from 60.7 to 68.9 uA at tt with the valid timers, the holding pairs and the held stack
+       nodes, against a design target of 56 uA.
+     - moderate
+     - The idle bench reads each block's supply through vpp_core. The vctl hold's long pull-down drew 7.1 uA for
+       as long as en was high; it now sits over a switch that opens once the hold releases. Idle is about 62 uA.
+       The bias block stays over its line of the budget, because it sends two 5.2 uA copies of I_ref that the
+       budget counts in neither the comparator's nor the control's line. Smaller VCO and control mirrors slowed
+       start-up at ss past 86 ns and were not kept.
+     - row idle; idle breakdown in the datasheet; startup, vco and bias rows at every corner
+   * - 37
+     - The model's pump fit used a hand-written Nelder-Mead simplex.
+     - minor
+     - scipy's Nelder-Mead in units of the first steps, restarted from its end, gives the same parameters to
+       four digits on the block runs of revision 1377dfa at tt, ss and ff.
+     - model bench in CI; the model's unit tests
+   * - 38
+     - Third round, finding 19, as it bears on the built design: CI grows with every new row, so the long benches
+       are shortened before rows are added.
+     - serious
+     - As row 35. The new row enable_peak_near runs in the enable bench, which already held four presets.
+     - CI wall and CPU time in the closing note of this landing
+   * - 39
+     - Third round, finding 20, as it bears on the built design: a switch between a tap and the comparator adds
+       delay to the stop path. Row 32 puts a PMOS switch in series with the comparator's tap input.
+     - moderate
+     - The switch passes the tap with full gate drive once valid has risen; the comparator's delay grew by 0.4 to
+       0.9 ns and the regulation figures at 500 uA moved by less than 1 mV. The trim and the setting switches
+       still stay out of the taps.
+     - comp bench delay; regulation and ripple rows at every corner

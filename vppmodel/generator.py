@@ -193,11 +193,13 @@ class Generator:
 
             # the release crossing on the way down decides at once; an upward crossing of the trip while pumping
             # stops the clock after the delay that the overdrive the packet will reach sets, unless VPP falls back
-            released = enabled and not pumping and v_next < detector.release_v <= v
+            # a level already passed when the comparator turned counts from the start of the step, as happens
+            # when a heavy load pulls VPP through the release within the stop delay
+            released = enabled and not pumping and v_next < detector.release_v
             if released:
-                released_s = t + (v - detector.release_v) / (v - v_next) * step
-            if enabled and pumping and crossed is None and v < detector.trip_v <= v_next:
-                crossed = t + (detector.trip_v - v) / (v_next - v) * step
+                released_s = t + max(v - detector.release_v, 0.0) / (v - v_next) * step if v > v_next else t
+            if enabled and pumping and crossed is None and v_next >= detector.trip_v:
+                crossed = t + max(detector.trip_v - v, 0.0) / (v_next - v) * step if v_next > v else t
             t, v = target, v_next
             if crossed is not None:
                 if v < detector.trip_v and t < stop_s - detector.delay_s:
