@@ -6,8 +6,10 @@
 * a light load gives limit cycles of 4.5 to 8.5 us, and the window needs two of them after the first decision's
 * packet has drained (up to 18 us at ff); above 50 uA the limit cycles are steady by 1.6 us (ss, 500 uA) and one
 * lasts about 1 nF times 70 mV over the load, so the window holds twelve of them, and at least 2.4 us, since one
-* mismatch sample at ss and 500 uA cycles every 0.21 us; where no cycle forms the last 2 us are read
-.param settle=2u
+* mismatch sample at ss and 500 uA cycles every 0.21 us; where no cycle forms the last 2 us are read. At a light
+* load the first burst comes 2 to 2.6 us after the 3.28 V preset, and its packet, from the preset pump, is up to
+* 40 mV larger than a limit cycle's, so that window opens at 4 us
+.param settle={iload < 50e-6 ? 4u : 2u}
 * above 50 uA VPP starts over every sample's trip point and droops to it within 0.4 us: from 3.28 V at ss and
 * 500 uA, where the pump's surplus near the trip point is small, a sample that trips near 3.28 V climbed for 3.7 us
 .param vstart={iload < 50e-6 ? 3.28 : 3.32}

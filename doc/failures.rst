@@ -487,3 +487,22 @@ ob lifted as tapin steps onto a low tap
    own gate, 130 to 290 mV past vdd. A minimum MNsel4 over a long NMOS (L 16 um, gate at vdd) lets tapselb fall
    over a few nanoseconds, and ob stays within 2 mV of vdd at ff and 7 mV at ss in the first 250 ns of the
    stress bench.
+
+Model bursts at ss and 500 uA
+   At ss and 500 uA the transistors run every burst from the edge that the clock generator held at the end of
+   the last one: the ring's last edge reaches clk 2 ns after run falls, so the next burst starts with a packet as
+   run rises and VPP droops only 3 mV (``/tmp/m/r_ss5``). The model's bursts end 6.6 ns before the ring's next
+   edge would come, just past its stage delay of 5.7 ns, so it waits 32 ns for the ring, VPP droops 16 mV and
+   four packets follow; its ripple is 40 mV against 28 mV. Taking the ring's stop as 0.3, 0.4 or 0.5 of a half
+   period in place of a fifth (one stage of five) gave 61 % at ss and 500 uA and moved tt at 1 mA to -76 % and
+   ff at 1 mA to -55 %, since each corner and load then falls into another mode, so the stage delay stays at a
+   fifth. The transistors at tt and 1 mA mix bursts of one to four packets with no fixed pattern.
+
+Light-load window opened on the preset's burst
+   In the CI run of revision c00bba7 vpp_high at 10 uA read 3.375 V at tt and ff, against 3.323 and 3.362 V
+   before. The regulation window at 10 uA opened at the first rise of run after 2 us, and VPP, preset at 3.28 V,
+   now reaches the release 2 to 2.6 us after the start, later than before (the comparator's input held on vref_f
+   moves the first decision a few millivolts). That first burst draws its packet from the preset pump, up to
+   40 mV larger than a limit cycle's, and six of the eight samples at tt put it in the window (ripple 89 against
+   52 to 67 mV). The light-load window now opens at 4 us; on the same waveforms (``/tmp/m/r10``) vpp_high at tt
+   reads 3.319 V and vpp_low 3.241 V, where the 2 us window gave 3.375 and 3.241 V.
