@@ -536,6 +536,10 @@ C {devices/lab_pin.sym} 1580 3500 0 0 {name=l3017 lab=settleb}
 C {devices/lab_pin.sym} 1620 3530 0 1 {name=l3018 lab=refoff}
 C {devices/lab_pin.sym} 1620 3500 0 1 {name=l3019 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 3500 0 0 {name=MNsel3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 3680 0 0 {name=Crefoff model=cap_mim_m3_1 W=3.16 L=3.16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 3650 0 0 {name=l3046 lab=refoff}
+C {devices/lab_pin.sym} 1960 3710 0 0 {name=l3047 lab=vss}
+T {20 fF: at en rising, settleb's fast edge and its loads pulled refoff 43 mV under vss at the 1.98 V cold crossing} 2000 3660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 3470 0 1 {name=l3020 lab=refoff}
 C {devices/lab_pin.sym} 1880 3500 0 0 {name=l3021 lab=settleb}
 C {devices/lab_pin.sym} 1920 3530 0 1 {name=l3022 lab=vss}
