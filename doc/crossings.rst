@@ -56,10 +56,13 @@ at 10, 200 and 500 uA on nominal devices, without mismatch samples.
 Results
 -------
 
-All rows come from one ``make crossings`` run on revision 48bf312 (``signoff run -j 6``, 523 s wall, 51 CPU
-minutes), except startup, which was run again with ``signoff sim crossings/vpp_crossings.toml startup`` at all six
-crossings once the bench took its edges at 10 and 90 % of vdd (design failures, First full clock read from a
-bounce). ready_latch, phase_held and other_phase hold at every crossing.
+All rows come from one ``make crossings`` run on revision c00bba7 (``signoff run -j 6``, 523 s wall, 49 CPU
+minutes, run beside other simulations), except stress_1v8 at the two crossings at 1.98 V and -20 C, which was run
+again on the circuits of revision 6f7ae1e with ``signoff sim crossings/vpp_crossings.toml stress`` once 20 fF held
+the comparator's refoff node (design failures). Revision 6f7ae1e differs from c00bba7 in that capacitor and in the
+regulation bench's light-load window, which opens at 4 us since then; the highest VPP at 10 uA below comes from
+the 2 us window and can hold the first burst after the preset. ready_latch, phase_held and other_phase hold at
+every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -75,44 +78,44 @@ bounce). ready_latch, phase_held and other_phase hold at every crossing.
      - 3.265
      - 3.267
      - 3.266
-     - 3.276
+     - 3.274
      - 3.262
      - 3.270
    * - ramp, us (at most 4)
-     - 1.18
+     - 1.19
      - 2.09
      - 1.41
      - 0.83
      - 2.71
      - 0.85
    * - VPP lowest, V, 10 / 200 / 500 uA (at least 3.168)
-     - 3.252 / 3.242 / 3.230
-     - 3.252 / 3.241 / 3.241
-     - 3.252 / 3.243 / 3.231
+     - 3.252 / 3.242 / 3.229
+     - 3.252 / 3.240 / 3.240
+     - 3.251 / 3.243 / 3.230
      - 3.252 / 3.244 / 3.233
-     - 3.251 / 3.242 / 3.228
+     - 3.252 / 3.242 / 3.227
      - 3.251 / 3.241 / 3.230
    * - VPP highest, V, 10 / 200 / 500 uA (at most 3.432)
-     - 3.304 / 3.290 / 3.299
-     - 3.286 / 3.288 / 3.276
-     - 3.323 / 3.283 / 3.284
-     - 3.318 / 3.308 / 3.296
-     - 3.294 / 3.277 / 3.268
-     - 3.310 / 3.293 / 3.282
+     - 3.323 / 3.284 / 3.298
+     - 3.305 / 3.288 / 3.275
+     - 3.341 / 3.283 / 3.284
+     - 3.360 / 3.306 / 3.296
+     - 3.334 / 3.277 / 3.268
+     - 3.337 / 3.293 / 3.301
    * - ripple at 500 uA, mV (at most 120)
-     - 69.0
-     - 35.2
-     - 53.2
-     - 62.9
-     - 40.5
-     - 52.1
+     - 69.3
+     - 35.4
+     - 53.4
+     - 62.8
+     - 40.7
+     - 71.3
    * - efficiency at 200 uA, % (at least 35)
-     - 45.4
-     - 55.3
-     - 55.0
-     - 45.0
-     - 54.5
-     - 44.6
+     - 45.7
+     - 55.6
+     - 55.4
+     - 45.8
+     - 54.9
+     - 45.2
    * - vco_fast, MHz (at least 40)
      - 62.5
      - 51.9
@@ -128,18 +131,18 @@ bounce). ready_latch, phase_held and other_phase hold at every crossing.
      - 16.3
      - 20.9
    * - stress_1v8, V (at most 2.0)
-     - **2.009**
-     - 1.644
+     - **2.010**
+     - 1.665
      - 1.639
      - 1.998
-     - 1.681
+     - 1.691
      - 1.998
    * - v5_stress, V (at most 5.5)
      - 4.07
      - 3.27
      - 3.08
      - 3.45
-     - 3.58
+     - 2.68
      - 3.32
    * - bias_stability, deg (at least 45)
      - 70.0
@@ -149,12 +152,12 @@ bounce). ready_latch, phase_held and other_phase hold at every crossing.
      - 71.9
      - 63.8
    * - startup, ns (at most 100)
-     - 60.9
-     - 76.8
-     - 63.4
+     - 67.0
+     - 76.9
+     - 63.5
      - 51.7
-     - 74.7
-     - 50.9
+     - 85.0
+     - 51.0
    * - pump_current, uA (at least 500)
      - 1576
      - 1001
@@ -182,21 +185,16 @@ Findings
 
 Every row but stress_1v8 is met at every crossing. The slowest ramp (2.71 us) and the lowest VCO frequencies
 (43.3 and 16.3 MHz) come with low resistors and high capacitors at ss, 1.62 V and -20 C, as the VCO current
-follows 1/R and its period follows C. The highest VPP (3.323 V) comes at ff, 1.62 V and 85 C at 10 uA, and the
+follows 1/R and its period follows C. The highest VPP (3.360 V) comes at ff, 1.98 V and -20 C at 10 uA, and the
 lowest dead time (0.94 ns) at ff, 1.98 V and 85 C with high resistors and low capacitors.
 
-stress_1v8 is met at five crossings (at most 1.998 V) and missed at ss, 1.98 V and -20 C (2.009 V). There the
-final driver outputs rise 23 to 29 mV above vdd as the 240 um PMOS of each driver turns off, since at that
+stress_1v8 is met at five crossings (at most 1.998 V) and missed at ss, 1.98 V and -20 C (2.0095 V). There the
+final driver outputs rise up to 29 mV above vdd as the 240 um PMOS of each driver turns off, since at that
 crossing its channel charge goes into the output node rather than back to vdd. Slower turn-off edges let the
 outputs float at start-up (up to 2.41 V) and a wider holding PMOS changed nothing, so the case is listed in
-``signoff/pending`` (design review, row 31). At the same crossing the inner node of the clock generator's NOR
-stack still reaches 2.002 V (2.04 V before its holder was added), because the holder, gated by k1n, turns on
-late when the transistors are slow. The other mechanisms that the earlier runs showed at the 1.98 V crossings
-are mended: the latch node x (2.02 V before), the comparator's ready latch stack node (2.01 V) and the split
-gates pushed by the neighbouring phase tracks. The vcoctl hold and the dummy on the bias OTA output, added for
-this crossing earlier, hold their cells at 1.996 and 1.994 V in the same run. The vcoctl bias detector was
-found earlier to have only 60 mV of margin at this crossing (design review, row 24); that was not measured
-again.
-
-Not run at the crossings: the idle current (a typical-corner row), the stretch rows, the pump_wells, enable and
-re-enable benches, and mismatch samples.
+``signoff/pending`` (design review, row 31). At the same crossing the comparator's second-stage output o2
+reaches 2.009 V at a trip, and the inner node of the clock generator's NOR stack 2.003 V, because its holder,
+gated by k1n, turns on late when the transistors are slow. The comparator's switch-over node refoff, added with
+design review row 32, was pulled 43 mV under vss at en rising here (2.023 V) and 26 mV at ff, 1.98 V and -20 C
+(2.006 V) until it got 20 fF (row 40). The vcoctl bias detector was found earlier to have only 60 mV of margin at
+this crossing (design review, row 24); that was not measured again.

@@ -73,7 +73,7 @@ CI (see Crossings).
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of revision 833809c (``.ci/run`` on a clean clone, 2026-12-24), at the
+The figures below come from the CI run of revision 6f7ae1e (``.ci/run`` on a clean clone, 2026-12-24), at the
 three corners. Every bench that holds the pump simulates the drawn pump as extracted (capacitance only, parallel
 fingers merged) beside the other blocks' schematics; a figure marked schematic comes from a block bench without
 the pump. min and max are the extremes over the corners, with the corner that gave them. The VPP window rows
@@ -93,7 +93,7 @@ take the worst of their two loads at each corner.
      - Source
    * - VPP after the ramp (function)
      - 1 nF, 200 uA
-     - 3.265 (ss)
+     - 3.264 (ss)
      - 3.268
      - 3.278 (ff)
      - V
@@ -102,14 +102,14 @@ take the worst of their two loads at each corner.
    * - Ramp, 0 V to within 2 % of final
      - 1 nF, 200 uA
      - 0.80 (ff)
-     - 1.27
-     - 2.94 (ss)
+     - 1.28
+     - 2.95 (ss)
      - us
      - at most 4
      - extracted pump
    * - VPP low, mean less 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.210 (ss)
+     - 3.202 (ss)
      - 3.216
      - 3.220 (ff)
      - V
@@ -117,25 +117,25 @@ take the worst of their two loads at each corner.
      - extracted pump
    * - VPP high, mean plus 3 sigma of 8 samples
      - 10 and 500 uA
-     - 3.322 (ss)
-     - 3.322
-     - 3.362 (ff)
+     - 3.306 (ss)
+     - 3.307
+     - 3.338 (ff)
      - V
      - at most 3.432
      - extracted pump
    * - Ripple, peak to peak
      - 500 uA
-     - 28.1 (ss)
-     - 63.3
-     - 63.3 (tt)
+     - 28.5 (ss)
+     - 65.3
+     - 65.3 (tt)
      - mV
      - at most 120
      - extracted pump
    * - Efficiency, all supply current
      - 200 uA
-     - 44.1 (ff)
-     - 50.4
-     - 54.5 (ss)
+     - 44.4 (ff)
+     - 50.9
+     - 54.9 (ss)
      - %
      - at least 35
      - extracted pump
@@ -165,15 +165,15 @@ take the worst of their two loads at each corner.
      - schematic
    * - Start-up, en to the first full pump clock
      - VPP at 0 V
-     - 52.1 (ff)
-     - 59.3
-     - 83.3 (ss)
+     - 52.2 (ff)
+     - 66.0
+     - 92.4 (ss)
      - ns
      - at most 100
      - extracted pump
    * - Divider trip point
      - 
-     - 3.2572 (ff)
+     - 3.2571 (ff)
      - 3.2572
      - 3.2572 (ss)
      - V
@@ -197,24 +197,24 @@ take the worst of their two loads at each corner.
      - schematic
    * - Largest voltage on a 1.8 V device
      - ramp at 10 uA into regulation
-     - 1.689 (ss)
-     - 1.826
+     - 1.688 (ss)
+     - 1.821
      - 1.994 (ff)
      - V
      - at most 2.0
      - extracted pump
    * - Largest voltage on a 5 V device
      - same run
-     - 3.21 (tt)
-     - 3.21
-     - 3.65 (ss)
+     - 2.51 (tt)
+     - 2.51
+     - 3.29 (ff)
      - V
      - at most 5.5
      - extracted pump
    * - Mean substrate current, ramp
      - 10 uA
-     - 0.15 (tt)
-     - 0.15
+     - 0.16 (tt)
+     - 0.16
      - 0.49 (ff)
      - uA
      - at most 5
@@ -227,18 +227,26 @@ take the worst of their two loads at each corner.
      - V
      - at most 3.432
      - extracted pump
+   * - VPP peak after en rises, project row
+     - VPP preset 3.26, 3.28, 3.29 and 3.33 V
+     - 3.330 (tt)
+     - 3.330
+     - 3.330 (ff)
+     - V
+     - at most 3.36
+     - extracted pump
    * - Model ramp against transistors
      - 
-     - 0.3 (tt)
-     - 0.3
-     - 8.2 (ss)
+     - 4.6 (ff)
+     - 7.2
+     - 7.6 (ss)
      - %
      - at most 15
      - model
    * - Idle supply current, no load
      - 20 us of limit cycles
      -
-     - 68.9
+     - 61.9
      -
      - uA
      - at most 80 (tt)
@@ -246,7 +254,7 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp against a fixed 20 MHz clock
      - 
      -
-     - 0.530
+     - 0.536
      -
      - 
      - at most 0.75 (tt)
@@ -254,20 +262,20 @@ take the worst of their two loads at each corner.
    * - Stretch: ramp energy against a fixed 20 MHz clock
      - 
      -
-     - 1.0004 (missed)
+     - 1.0023 (missed)
      -
      - 
      - at most 1.0 (tt)
      - extracted pump
 
-Every row is met at the three corners but the stretch energy row, which gates nothing and read 1.0004 (0.965
-before the clock generator's longer dead time; see the README). stress_1v8 holds at 1.994 V at ff, and at one
+Every row is met at the three corners but the stretch energy row, which gates nothing and read 1.0023 (1.0004 in
+the CI run of 833809c, 0.965 before the clock generator's longer dead time; see the README). stress_1v8 holds at 1.994 V at ff, and at one
 crossing of the specification's ranges it is still missed (see Crossings). The pump's locked row runs on the
 same netlists in a project row of the generator (the pump current above), since signoff cannot judge a bench
 that holds the schematic-only well cell against a drawn configuration.
 
 The limit cycle at tt and 500 uA has two modes, so its ripple depends on numerical detail: the CI run of
-revision 833809c read 63.3 mV (64.2 mV in that of 48bf312, the same circuits), that of revision 622a2e7,
+revision 6f7ae1e read 65.3 mV, that of 833809c 63.3 mV (64.2 mV in that of 48bf312, the same circuits), that of revision 622a2e7,
 before the clock generator was reworked, read 46.6 mV, and a run of revision 461b1e5, whose extraction listed
 the same capacitors in another order, read 61.2 mV. Mismatch samples at tt fell in both modes (46 to 64 mV in
 the run of 622a2e7). Both are well within the limit, and the ripple row takes its worst corner.
@@ -279,18 +287,17 @@ The idle bench reads each block's own supply current through a 0 V source (the t
 one supply port per block, and vpp_gen ties them all to vdd) and averages it over the same whole limit cycle as
 the total. The divider draws from VPP, so its current is referred to vdd by the ideal ratio of 3 of the
 two-stage pump, and what the pump draws beyond that is its own loss in the bursts. The figures below are from
-the idle run of revision 38b3865 at tt (run folder ``/tmp/runs/idle/c1/idle``, extracted pump), which removed the
-static current of the vcoctl's vctl hold. The CI run above predates that change.
+the idle run of the CI run of revision 6f7ae1e at tt (extracted pump).
 
 ======================================================== ================ ================
 Block                                                    Current at tt    Budget
 ======================================================== ================ ================
 vpp_bias, with the copies of I_ref it sources            20.1 uA          7 uA
-vpp_comp, with its valid timer                           14.0 uA          15 uA
-vpp_vcoctl                                               15.5 uA          12 uA (vcoctl 2, I_lo 10)
+vpp_comp, with its valid timer                           14.3 uA          15 uA
+vpp_vcoctl                                               15.4 uA          12 uA (vcoctl 2, I_lo 10)
 vpp_vco                                                  5.9 uA           5 uA
 vpp_divider through the pump (3 x 1.99 uA)               6.0 uA           6 uA
-vpp_pump beyond the divider, vpp_clkgen, vpp_pump_wells  0.5 uA           11 uA (bursts and leakage)
+vpp_pump beyond the divider, vpp_clkgen, vpp_pump_wells  0.2 uA           11 uA (bursts and leakage)
 Total                                                    61.9 uA          56 uA
 ======================================================== ================ ================
 
@@ -316,17 +323,20 @@ VPP at 0 V the first pump clock comes one ring period after valid. ready is set 
 and stays set while en is high. en falling closes the latch, so the final drivers park in the phase they held
 and no packet is delivered.
 
-The figures below are from the enable and re-enable benches of the same CI run (extracted pump).
+The figures below are from the enable, re-enable and startup benches of the CI run of revision 6f7ae1e (extracted
+pump). The startup figure depends on the phase in which the operating point parks the latch: with d1a parked
+low, as now, the first full clock waits for the ring's second edge (59.3 and 83.3 ns at tt and ss in the CI run of
+833809c).
 
 ================================================ ============ ============ ============
 Event                                            tt           ss           ff
 ================================================ ============ ============ ============
-en rising to valid, VPP preset at 3.26 or 3.33 V 192 ns       231 ns       180 ns
+en rising to valid, VPP preset at 3.26 or 3.33 V 196 ns       234 ns       183 ns
 en rising to valid, VPP at 0 V                   2.6 ns       3.8 ns       2.2 ns
 driver edges from en rising to valid             0            0            0
 driver edges from en falling to valid again      0            0            0
-VPP peak after en rises, preset 3.26 and 3.33 V  3.330 V      3.330 V      3.330 V
-en rising to the first full pump clock           59.3 ns      83.3 ns      52.1 ns
+VPP peak after en rises, preset 3.26 to 3.33 V   3.330 V      3.330 V      3.330 V
+en rising to the first full pump clock           66.0 ns      92.4 ns      52.2 ns
 ================================================ ============ ============ ============
 
 ready stays low after en rises with VPP at 0 V until the first trip, and is set at that trip at every corner.
@@ -334,146 +344,156 @@ ready stays low after en rises with VPP at 0 V until the first trip, and is set 
 The model
 ---------
 
-The model in ``vppmodel/`` is a few equations with parameters fitted to block decks run at the same corner by
-the model bench (``benches/model/``). The pump delivers per half period the lesser of the cut-off law
-C (V' - |Vth| - 0.1 V), written as c_fly (v_drive - body x VPP) with c_fly the 50 pF flying capacitor, and
-C_eff (V_oc - VPP), both times the settled fraction 1 - exp(-T/2 tau) of the half period. Its supply current is a
-ratio of its output current plus a charge per cycle for the bottom plates and drivers. The VCO is a table of
-frequency against VPP from a slow sweep, the detector has a trip point, a release, a delay and a sigma from eight
-mismatched copies, and the overhead is a static current plus a charge per clock cycle. The model steps the
-generator edge by edge, so its ramp, ripple and efficiency are measured by the same code as the transistor
-runs.
+The model in ``vppmodel/`` is a few equations whose parameters are fitted, at each corner, to block decks that
+the model bench (``benches/model/``) runs on the same netlists. It steps the generator in time and measures its
+ramp, limit cycles and efficiency with the same code as the transistor runs.
 
-Every parameter is fitted at the corner by the model bench in each CI run, and the bench compares the model's ramp
-with a transistor ramp in the same run (row model_ramp, at most 15 %). In the CI run of revision 833809c the
-model's ramp was 1.266, 3.178 and 0.751 us at tt, ss and ff against 1.270, 2.936 and 0.796 us on transistors
-(errors of -0.3, +8.2 and -5.6 %). A run of revision 63aa4aa with shorter pump and VCO sweeps in the
-model's decks read 16.8 % at ss, so the decks keep their longer sweeps.
+Pump
+   Each clock edge starts a packet of the lesser of the cut-off charge c_fly (v_drive - body x VPP), the law
+   C (V' - Vth - 0.1 V) with c_fly the 50 pF flying capacitor, and the linear charge C_eff (V_oc - VPP). The
+   packet flows into VPP with the pump's time constant tau until the next edge turns the switches, so a half
+   period T/2 delivers 1 - exp(-T/2 tau) of it, and the last packet of a burst settles fully. The supply gives a
+   ratio of the output charge and a charge per cycle for the bottom plates and drivers, and the drivers and the
+   clock generator draw a static current while the pump is parked. The law is fitted at eleven held levels of
+   VPP, at the VCO's two ends and their geometric mean, and the parked current over the last 0.1 us of a
+   0.3 us park at the trip.
+VCO
+   A table of frequency against VPP from a slow sweep. After run rises the ring's first edge comes a fitted
+   number of half periods later (1.0 to 1.14), measured with run toggled at target. run stops the ring at its
+   first stage, so an edge that is past it when run falls still reaches the clock generator up to one stage
+   delay (a fifth of a half period) later. The clock generator holds that edge and passes it as run rises, so
+   that burst starts with an immediate packet.
+Detector
+   Trip and release points from a slow rise and fall of VPP, each less the slope times the delay at large
+   overdrive. After VPP crosses the trip the clock stops delay + A / overdrive later, where the overdrive is the
+   level past the trip that the packet in flight will reach; if VPP falls back under the trip before the
+   comparator decides, it does not stop. delay and A are fitted on four packets of 5 to 63 mV past the mean trip,
+   shaped as the pump's, applied to each mismatched copy. VPP falling through the release starts the clock
+   after the delay. The deck holds eight mismatched copies and runs with three seeds, 24 copies in all.
+Overhead
+   Bias, comparator, VCO control and VCO draw a static current with the clock stopped, measured with run low,
+   and a line on the clock frequency while it runs; the divider loads VPP.
 
-Outside CI, ``make -j3 compare`` runs the model bench and the regulation bench at 10 uA to 2 mA on nominal devices
-at each corner, and ``python3 -m vppmodel.compare`` writes the table below and the plots. The figures come from the
-simulations of that target at revision 8d94ec1 and the table of revision ffb6480 (the same circuits as the CI run;
-the regulation deck then ran 8 us at a 0.5 ns step limit from a 3.28 V preset above 10 uA, and the model decks were
-those of the CI run). Each cell gives the transistors, then the model.
+The fitted parameters of the CI run of revision 6f7ae1e:
 
-.. list-table::
-   :header-rows: 1
+================================================  ==========  ==========  ==========
+Parameter                                         tt          ss          ff
+================================================  ==========  ==========  ==========
+pump: cut-off charge c_fly v_drive (pC)           42.7        22.2        64.8
+pump: body                                        0.0044      -0.0141     0.0169
+pump: C_eff (pF)                                  18.3        16.6        19.8
+pump: V_oc (V)                                    5.77        4.98        6.62
+pump: tau (ns)                                    8.12        9.16        8.30
+pump: supply ratio                                2.973       2.971       3.051
+pump: charge lost a cycle (pC)                    20.7        19.2        18.4
+pump: parked supply (uA)                          9.8         7.1         36.3
+pump: fit error (%)                               3.2         4.8         1.7
+VCO: at 0 V / 3.3 V (MHz)                         58.3/20.9   47.3/17.4   65.9/21.7
+VCO: first edge after run rises (half periods)    1.114       1.128       1.028
+detector: trip (V)                                3.2501      3.2494      3.2502
+detector: hysteresis (mV)                         4.0         3.7         2.8
+detector: delay (ns)                              3.49        8.34        5.47
+detector: A (mV ns)                               447         451         274
+detector: trip sigma, 24 copies (mV)              8.34        8.59        8.39
+detector: en to first clock (ns)                  64          89          50
+overhead: static, clock stopped (uA)              51.7        40.8        67.2
+overhead: running less stopped (uA)               -19.4       -17.4       -13.4
+overhead: charge a cycle (pC)                     8.60        7.25        10.36
+================================================  ==========  ==========  ==========
 
-   * - Corner, load
-     - VPP min (V)
-     - VPP max (V)
-     - Ripple (mV)
-     - Efficiency (%)
-   * - tt, 10 uA
-     - 3.252 / 3.249
-     - 3.307 / 3.286
-     - 54.6 / 37.0
-     - 18.3 / 22.8
-   * - tt, 200 uA
-     - 3.243 / 3.247
-     - 3.288 / 3.284
-     - 45.1 / 37.0
-     - 51.3 / 50.6
-   * - tt, 500 uA
-     - 3.232 / 3.245
-     - 3.293 / 3.282
-     - 61.7 / 37.0
-     - 54.1 / 52.6
-   * - tt, 1000 uA
-     - 3.215 / 3.240
-     - 3.278 / 3.277
-     - 63.6 / 37.0
-     - 54.8 / 53.3
-   * - tt, 2000 uA
-     - 3.084 / 3.015
-     - 3.110 / 3.050
-     - 25.4 / 35.2
-     - 52.6 / 49.6
-   * - ss, 10 uA
-     - 3.252 / 3.249
-     - 3.284 / 3.267
-     - 31.9 / 18.9
-     - 23.2 / 27.5
-   * - ss, 200 uA
-     - 3.241 / 3.246
-     - 3.283 / 3.265
-     - 41.9 / 18.9
-     - 55.8 / 51.1
-   * - ss, 500 uA
-     - 3.243 / 3.243
-     - 3.270 / 3.262
-     - 27.1 / 18.9
-     - 58.2 / 52.5
-   * - ss, 1000 uA
-     - 3.063 / 2.907
-     - 3.081 / 2.925
-     - 18.2 / 17.7
-     - 55.4 / 47.0
-   * - ss, 2000 uA
-     - 0.037 / 0.015
-     - 0.108 / 0.029
-     - 71.6 / 14.5
-     - 0.8 / 0.3
-   * - ff, 10 uA
-     - 3.252 / 3.249
-     - 3.328 / 3.305
-     - 75.9 / 56.3
-     - 11.7 / 16.2
-   * - ff, 200 uA
-     - 3.244 / 3.247
-     - 3.306 / 3.304
-     - 62.1 / 56.3
-     - 44.6 / 45.7
-   * - ff, 500 uA
-     - 3.233 / 3.245
-     - 3.294 / 3.302
-     - 60.7 / 56.3
-     - 48.7 / 48.4
-   * - ff, 1000 uA
-     - 3.216 / 3.242
-     - 3.298 / 3.298
-     - 82.3 / 56.3
-     - 50.0 / 49.4
-   * - ff, 2000 uA
-     - 3.230 / 3.235
-     - 3.278 / 3.291
-     - 47.3 / 56.2
-     - 50.7 / 49.8
+The model's ramp is compared with a transistor ramp in every CI run (row model_ramp, at most 15 %). In the CI run
+of revision 6f7ae1e it was 1.193 us at tt against 1.285 us on transistors (-7.2 %), 2.722 us at ss against 2.945
+us on transistors (-7.6 %), 0.759 us at ff against 0.796 us on transistors (-4.6 %). The model ramps 4 to 8 % fast
+because the law takes the pump settled at every VPP, while in a ramp the pump's inner nodes lag VPP (a 1.5 V/us
+sweep reads the pump 20 % below its settled current at ss). The law also cannot follow a step of about 14 % in the
+pump current between 2.9 and 3.1 V that every corner's runs show, and reads 5 % low at 3.25 V.
+
+Outside CI, ``make -j3 compare`` runs the model bench and the regulation bench from 10 uA to 2 mA on nominal
+devices at each corner, and ``python3 -m vppmodel.compare`` writes the tables below and the plots. The figures
+come from the runs of that target on revisions 28b1d5b (tt and ss) and c00bba7 (ff), whose circuits are the
+same, with the 10 uA runs made again with the light-load window of 63ffb63, and from the mismatch samples of the
+CI run of revision 6f7ae1e, which adds 20 fF to one comparator node. Each cell gives the transistors, then the
+model.
+
+======  =======  ===============  ===============  ===============  ===============  =========
+corner  load     VPP min (V)      VPP max (V)      ripple (mV)      efficiency (%)   no cycle
+======  =======  ===============  ===============  ===============  ===============  =========
+tt      10   uA  3.250 / 3.245    3.303 / 3.287    52.9 / 41.3      19.4 / 18.3      -
+tt      200  uA  3.242 / 3.239    3.288 / 3.279    45.2 / 40.3      50.8 / 52.2      -
+tt      500  uA  3.230 / 3.229    3.295 / 3.286    64.9 / 56.4      53.1 / 53.8      -
+tt      1000 uA  3.210 / 3.213    3.281 / 3.267    70.6 / 53.5      53.8 / 54.1      -
+tt      2000 uA  3.078 / 3.058    3.105 / 3.068    26.6 / 10.3      51.4 / 50.4      tm
+ss      10   uA  3.252 / 3.243    3.287 / 3.290    34.5 / 46.9      24.6 / 22.8      -
+ss      200  uA  3.240 / 3.236    3.283 / 3.272    42.8 / 35.6      55.0 / 54.4      -
+ss      500  uA  3.241 / 3.225    3.270 / 3.265    28.3 / 39.9      57.0 / 56.1      -
+ss      1000 uA  3.069 / 3.015    3.085 / 3.022    16.3 / 6.2       54.1 / 51.8      tm
+ss      2000 uA  0.556 / 0.030    1.558 / 0.033    1002.4 / 2.2     16.8 / 0.5       tm
+ff      10   uA  3.252 / 3.246    3.324 / 3.307    72.8 / 61.3      12.4 / 11.8      -
+ff      200  uA  3.243 / 3.241    3.306 / 3.295    62.6 / 54.3      44.4 / 45.9      -
+ff      500  uA  3.232 / 3.232    3.293 / 3.279    60.8 / 46.6      48.2 / 50.5      -
+ff      1000 uA  3.214 / 3.218    3.296 / 3.291    82.1 / 72.8      49.1 / 50.2      -
+ff      2000 uA  3.183 / 3.194    3.275 / 3.261    91.9 / 67.1      49.8 / 49.8      -
+======  =======  ===============  ===============  ===============  ===============  =========
 
 Where a load is past the pump's reach at the trip point (tt at 2 mA, ss at 1 and 2 mA) neither the transistors
-nor the model hold a limit cycle, and the figures are those of the last 2 us of the run. At ss and 2 mA the pump
-cannot hold VPP at all and the rail collapses in both. Wherever the generator regulates, the model gets the
-efficiency within 6 points (5.7 points low at ss and 500 uA) and reads 4 to 5 points high at 10 uA. It misses
-the ripple by up to 55 % (ss, 200 uA), low at every load but ff at 2 mA, because it moves each packet at the
-edge that starts it and takes the packet from VPP and the clock alone: in the transistors the first packet
-after a long stop is larger (about 50 mV against 37 mV at tt and 10 uA, since vmid has recovered) and the ring's
-first edge after run rises comes up to 27 ns late. The ripple row (at most 120 mV at 500 uA) is judged on transistors only.
+nor the model hold a limit cycle, and the figures are those of the last 2 us of the run.
 
-The model's VPP spread is its limit cycle less or plus three times the sigma of its eight detector copies. The
-table below sets it beside the 8-sample mismatch rows of the CI run of revision 622a2e7 (the worse of 10 and
-500 uA at each corner), with the model fitted from the ``make compare`` runs of revision 8d94ec1, whose circuits
-are those of that CI run (the clock generator and the comparator changed afterwards, and the comparison was not
-run again on revision 833809c); ``python3 -m vppmodel.compare build/compare --ci build/signoff/vpp/spec/values.csv``
-wrote it.
+Wherever the generator regulates, the model gets the efficiency within 2.3 points. At 200 uA, 500 uA and 1 mA
+its ripple is within 25 % of the transistors' at every corner but two:
 
-======  ==================  ===================
-corner  low, samples/model  high, samples/model
-======  ==================  ===================
-tt      3.219 / 3.238       3.325 / 3.293
-ss      3.214 / 3.236       3.307 / 3.274
-ff      3.222 / 3.238       3.329 / 3.312
-======  ==================  ===================
+- ss at 500 uA, 39.9 against 28.3 mV (+41 %). The transistors there start every burst with the edge that the
+  clock generator held at the end of the last one, so VPP droops only 3 mV before the first packet. The model's
+  bursts end just too early for the ring's last edge to be held (6.6 ns before it, one stage delay being
+  5.7 ns), so it waits for the ring's restart and droops 16 mV. Three attempts are recorded in the design
+  failures; the model takes the mode in which the ring restarts. The mode turns on a few nanoseconds of the fitted
+  stop delay: in the CI run of revision 6f7ae1e the model's bursts there ended late enough for the held edge, and
+  its ripple was 20.0 mV (-30 %).
+- ss at 1 mA, where neither holds VPP at the trip. The figures are those of a rail held below target (3.07 V on
+  transistors, 3.02 V in the model, whose pump law reads 5 % low near the trip), and the ripple there is the
+  clock's, 16.3 against 6.2 mV.
 
-This is a miss of the model: its window is 16 to 22 mV too high at the low end and 17 to 33 mV too low at the
-high end, narrower than the samples' by 33 to 55 mV. Two causes are likely. The model's ripple is low (above),
-and the samples' 3 sigma holds the spread of each sample's ripple as well as of its trip point, while the model
-spreads only the trip point. The sigma of eight samples is itself uncertain by about a quarter. The rows
-vpp_low and vpp_high are judged on the transistor samples only.
+At tt and 500 uA the transistors show two limit-cycle modes, two packets a burst, or one with the second edge
+held and passed as run rises; the model takes the first. At tt and 1 mA they mix bursts of one to four packets;
+the model's bursts all hold three, and its ripple is 24 % low. At 10 uA, outside the comparison's loads, the
+model's ripple is 22 and 16 % low at tt and ff and 36 % high at ss. There a stop lasts microseconds, and in the
+transistors the first packet after a long stop is larger (in the pump deck, 32 against 27 pC after a 0.3 us stop
+at ss), which the model leaves out.
 
-The planted circuit fault of the VCO control (its diode MNctl drawn at half width, caught by vco_target) moves
-the model as it moves the transistors. In the model bench at tt on the patched circuit (revision bc9cf0b with
-the fault's patch) the fitted VCO runs at 42.2 MHz at 3.3 V and 95.1 MHz at 0 V, against 20.9 and 58.3 MHz, and
-the model's ramp falls from 1.232 us to 1.015 us, against 1.245 us and 1.027 us on transistors (1.1 % apart in
+Since the comparator's input is held on vref_f until shortly before valid, the detector deck reads the copies'
+mean trip 7 to 9 mV below the divider's 3.2572 V and a hysteresis of 2.5 to 5 mV, where the comparator bench
+reads both unchanged (design failures). The model's lowest and highest VPP at 200 uA to 1 mA stay within 16 mV
+of the transistors'.
+
+The model's VPP window spreads the detector's 24 mismatched copies (comparator offset, divider ratio and bias,
+each copy with its own hysteresis), each through its own limit cycle, so that a copy whose trip lets another
+packet through widens the window as it does in the transistor samples. The pump's own mismatch is not spread
+(its devices are wide), nor the VCO's, which no deck samples. The valid timer sets only the first decision after
+en, which the regulation windows leave out, so it moves neither window. The window is the mean of the copies'
+lowest VPP less three standard deviations and the mean of their highest plus three, as the rows vpp_low and
+vpp_high take the eight samples.
+
+======  ======  ==================  ==================
+corner  load    low, samples/model  high, samples/model
+======  ======  ==================  ==================
+tt      10 uA   3.235 / 3.230       3.307 / 3.301
+tt      500 uA  3.216 / 3.215       3.303 / 3.300
+ss      10 uA   3.235 / 3.228       3.306 / 3.305
+ss      500 uA  3.202 / 3.210       3.281 / 3.280
+ff      10 uA   3.241 / 3.231       3.338 / 3.322
+ff      500 uA  3.220 / 3.217       3.301 / 3.294
+======  ======  ==================  ==================
+
+The low end of the window is within 10 mV of the samples' at every corner and load, and the high end within 7 mV
+but at ff and 10 uA, where it is 16 mV low: there two of the eight samples add a packet to some bursts (ripple 83
+and 84 mV against 73 to 77 mV for the other six), which no copy in the model does. Three attempts are recorded
+in the design failures: the trip's sigma alone (a window 33 to 55 mV narrower than the samples'), eight copies
+through their limit cycles (its low end 15 to 21 mV under the samples' at 10 uA), and the 24 copies of the
+table. The eight samples' own sigma is uncertain by about a quarter, some 5 mV on a window end.
+
+The planted circuit fault of the VCO control (its diode MNctl drawn at half width, caught by vco_target) moves the
+model as it moves the transistors. In the model bench of revision bc9cf0b, before this model's burst laws, at tt
+on the patched circuit the fitted VCO runs at 42.2 MHz at 3.3 V and 95.1 MHz at 0 V, against 20.9 and 58.3 MHz,
+and the model's ramp falls from 1.232 us to 1.015 us, against 1.245 us and 1.027 us on transistors (1.1 % apart in
 both cases).
 
 Typical curves
@@ -563,7 +583,10 @@ What was not verified
 - Mismatch is sampled eight times with a fixed seed at each corner, and only in the rows that carry samples
   (vpp_low and vpp_high). The crossings are run on nominal devices. The crossings leave out the idle current,
   the stretch rows, the pump_wells, enable and re-enable benches and mismatch.
-- stress_1v8 is met at the three corners (1.994 V at ff) and missed by 9 mV at one crossing, ss at 1.98 V and
+- stress_1v8 is met at the three corners (1.994 V at ff) and missed by 9.5 mV at one crossing, ss at 1.98 V and
   -20 C (see ``signoff/pending`` and Crossings). No reliability or ageing analysis was made beyond that check.
 - The model is compared with transistors on the ramp at every corner in CI and, outside CI, on regulation
-  from 10 uA to 2 mA at the nominal corners (table above). It was not compared at the crossings.
+  from 10 uA to 2 mA at the nominal corners (table above), on the circuits before the 20 fF on the comparator's
+  refoff node; that comparison was not run again on revision 6f7ae1e. It was not compared at the crossings.
+- The crossings were run on revision c00bba7; on revision 6f7ae1e only stress_1v8 at the two crossings at
+  1.98 V and -20 C was run again.

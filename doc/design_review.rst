@@ -289,15 +289,17 @@ bench. No limit of the specification was eased.
      - serious
      - The vco bench reads ten settled periods a point after a step to target (56 % less CPU for the bench and the
        two faults that rerun it). A shorter stress run and a shorter pump-well run were measured and not kept,
-       because both substrate figures are means over the whole run (design failures). The model bench grew by
-       about 3.5 CPU minutes a corner with its held pump levels and three detector runs.
+       because both substrate figures are means over the whole run (design failures). The model bench grew from
+       about 4 to 10 CPU minutes a corner in CI with its held pump levels and three detector runs, so the whole
+       run takes 96 CPU minutes on 8 cores (about 164 at a 1.7 times slower hour), over the 150 aimed at.
      - CI wall and CPU time in the closing note of this landing
    * - 36
      - The idle current rose from 60.7 to 68.9 uA at tt with the valid timers, the holding pairs and the held stack
        nodes, against a design target of 56 uA.
      - moderate
      - The idle bench reads each block's supply through vpp_core. The vctl hold's long pull-down drew 7.1 uA for
-       as long as en was high; it now sits over a switch that opens once the hold releases. Idle is about 62 uA.
+       as long as en was high; it now sits over a switch that opens once the hold releases. Idle is 61.9 uA at tt
+       (CI run of 6f7ae1e).
        The bias block stays over its line of the budget, because it sends two 5.2 uA copies of I_ref that the
        budget counts in neither the comparator's nor the control's line. Smaller VCO and control mirrors slowed
        start-up at ss past 86 ns and were not kept.
@@ -322,3 +324,10 @@ bench. No limit of the specification was eased.
        0.9 ns and the regulation figures at 500 uA moved by less than 1 mV. The trim and the setting switches
        still stay out of the taps.
      - comp bench delay; regulation and ripple rows at every corner
+   * - 40
+     - Row 32's switch-over chain: at the cold 1.98 V crossings settleb's fast edge at en rising pulled refoff
+       43 mV under vss (stress 2.023 V at ss, 2.006 V at ff).
+     - serious
+     - 20 fF on refoff. A wider or longer pull-down made it worse (design failures).
+     - stress bench at ss and ff, 1.98 V, -20 C (2.0095 and 1.998 V) and at tt, ss and ff (1.821, 1.689 and
+       1.994 V); enable, re-enable, startup and comp benches at tt, ss and ff

@@ -506,3 +506,19 @@ Light-load window opened on the preset's burst
    40 mV larger than a limit cycle's, and six of the eight samples at tt put it in the window (ripple 89 against
    52 to 67 mV). The light-load window now opens at 4 us; on the same waveforms (``/tmp/m/r10``) vpp_high at tt
    reads 3.319 V and vpp_low 3.241 V, where the 2 us window gave 3.375 and 3.241 V.
+
+Comparator switch-over node under vss at the cold 1.98 V crossings
+   The crossings run of revision c00bba7 read stress_1v8 at 2.023 V at ss, 1.98 V, -20 C and at 2.006 V at ff,
+   1.98 V, -20 C, both on the PMOS of the inverter that drives refoff: as en rises, settleb's fast edge and the
+   gates that refoff drives pulled refoff 43 and 26 mV under vss. A wider pull-down (W 1) made it 56 mV, since
+   its gate couples more of the edge, and a longer one (L 1 and 2) let it reach -0.34 and -0.59 V. 20 fF on
+   refoff holds it: 2.0095 V at ss, 1.98 V, -20 C, where the worst device is again the final driver of the
+   open item, and 1.998 V at ff, 1.98 V, -20 C (``/tmp/m/refoffc``, ``/tmp/m/v``); 40 fF gave the same.
+
+Detector trips read low since the comparator's input switch-over
+   With the comparator's input held on vref_f until shortly before valid, the model's detector deck reads the
+   mean trip 7 to 9 mV below the divider's 3.2572 V and a hysteresis of 2.5 to 5 mV, against 3.2568 V and 6.6
+   to 8.2 mV on revision 1377dfa, while the comparator bench reads its trip and hysteresis unchanged. vref_f in
+   the deck still stands 4 mV low 0.8 us after en, but starting every copy's filter settled moved the trips by
+   less than 2 mV, so that is not the cause, which was not found in this landing. The model's lowest and highest
+   VPP at 200 uA to 1 mA stay within 16 mV of the transistors' (table in the datasheet).

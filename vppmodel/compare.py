@@ -127,7 +127,7 @@ def table(runs, models, ci):
                                      f"{load_a * 1e6:g} uA")
                 model = models[corner].spread(load_a)
                 load = f"{load_a * 1e6:.0f} uA"
-                lines.append(f"{corner:<6}  {load:<6} {found['vpp_low_v']:.3f} / {model['vpp_low_v']:.3f}"
+                lines.append(f"{corner:<6}  {load:<6}  {found['vpp_low_v']:.3f} / {model['vpp_low_v']:.3f}"
                              f"       {found['vpp_high_v']:.3f} / {model['vpp_high_v']:.3f}")
         lines += [SPREAD_RULE, ""]
     return "\n".join(lines)

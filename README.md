@@ -33,7 +33,7 @@ comparator has decided, so no pump edge comes before the first decision.
 | vref | input | 1.2 V | reference, gate loads only |
 | en | input | 1.8 V logic | high runs the generator; low stops every block with no bias current and parks the drivers in the phase they held |
 | vpp | output | 3.3 V | regulated rail |
-| ready | output | 1.8 V logic | set at the first detector trip after valid (180 to 231 ns after en rises in the CI run of 833809c), cleared by en low |
+| ready | output | 1.8 V logic | set at the first detector trip after valid (183 to 234 ns after en rises in the CI run of 6f7ae1e), cleared by en low |
 
 ## Drawn pump
 
@@ -54,7 +54,7 @@ merged, which every bench of the generator simulates. signoff matches that netli
 
 ## Results
 
-The figures below come from the CI run of revision 833809c (`.ci/run` on a clean clone, 2026-12-24). Every bench
+The figures below come from the CI run of revision 6f7ae1e (`.ci/run` on a clean clone, 2026-12-24). Every bench
 that holds the pump simulates the drawn pump as extracted (capacitance only, parallel fingers merged); the other
 blocks are their schematics. The model column gives the model of `vppmodel/`, fitted by the model bench of the
 same run at each corner from its own block decks; the VCO figures of the model are its table at 0 and 3.3 V,
@@ -65,24 +65,24 @@ transistor runs from 10 uA to 2 mA and the curves.
 
 | Row | Limit | tt | ss | ff | model, tt / ss / ff | first landing, tt / ss / ff |
 |---|---|---|---|---|---|---|
-| function (VPP after the ramp) | 3.168 to 3.432 V | 3.268 | 3.265 | 3.278 | 3.266 / 3.256 / 3.278 | 3.269 / 3.262 / 3.278 |
-| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.27 | 2.94 | 0.80 | 1.27 / 3.18 / 0.75 | 1.21 / 2.68 / 0.74 |
-| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.216 | 3.210 | 3.220 | 3.218 / 3.216 / 3.219 | 3.223 / 3.216 / 3.224 |
-| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.322 | 3.322 | 3.362 | 3.313 / 3.294 / 3.334 | 3.310 / 3.310 / 3.332 |
-| ripple at 500 uA | at most 120 mV | 63.3 | 28.1 | 60.3 | 36.2 / 18.7 / 56.3 | 42.5 / 28.9 / 57.3 |
-| efficiency at 200 uA | at least 35 % | 50.4 | 54.5 | 44.1 | 49.3 / 49.4 / 44.9 | 52.8 / 58.4 / 45.9 |
+| function (VPP after the ramp) | 3.168 to 3.432 V | 3.268 | 3.264 | 3.278 | 3.262 / 3.257 / 3.272 | 3.269 / 3.262 / 3.278 |
+| ramp, 0 V to within 2 %, 1 nF and 200 uA | at most 4 us | 1.28 | 2.95 | 0.80 | 1.19 / 2.72 / 0.76 | 1.21 / 2.68 / 0.74 |
+| vpp_low, mean less 3 sigma of 8 samples, 10 and 500 uA | at least 3.168 V | 3.216 | 3.202 | 3.220 | 3.211 / 3.199 / 3.213 | 3.223 / 3.216 / 3.224 |
+| vpp_high, mean plus 3 sigma of 8 samples, 10 and 500 uA | at most 3.432 V | 3.307 | 3.306 | 3.338 | 3.308 / 3.314 / 3.329 | 3.310 / 3.310 / 3.332 |
+| ripple at 500 uA | at most 120 mV | 65.3 | 28.5 | 60.8 | 56.3 / 20.0 / 46.6 | 42.5 / 28.9 / 57.3 |
+| efficiency at 200 uA | at least 35 % | 50.9 | 54.9 | 44.4 | 52.2 / 54.4 / 45.9 | 52.8 / 58.4 / 45.9 |
 | vco_fast, VPP at 0 V | at least 40 MHz | 58.3 | 47.3 | 65.9 | 58.3 / 47.3 / 65.9 | 62.9 / 51.9 / 70.4 |
 | vco_target, VPP at 3.3 V | 15 to 28 MHz | 20.3 | 16.8 | 21.2 | 20.9 / 17.4 / 21.7 | 22.1 / 18.6 / 22.8 |
-| idle supply current, no load | at most 80 uA (tt) | 68.9 |  |  |  | 60.7 |
-| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 1.826 | 1.689 | 1.994 |  | 2.07 / 1.97 / 2.33 |
+| idle supply current, no load | at most 80 uA (tt) | 61.9 |  |  |  | 60.7 |
+| stress_1v8, largest voltage on a 1.8 V device | at most 2.0 V | 1.821 | 1.688 | 1.994 |  | 2.07 / 1.97 / 2.33 |
 | bias_stability, phase margin by loop break | at least 45 deg | 68.0 | 69.5 | 66.8 |  | 75.8 / 77.9 / 73.8 (follower) |
-| startup, en to the first full pump clock | at most 100 ns | 59.3 | 83.3 | 52.1 |  | 56.0 / 82.5 / 37.8 |
-| model_ramp, model ramp against transistors | at most 15 % | 0.3 | 8.2 | 5.6 | (this row) | no model |
-| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.530 |  |  |  | 0.472 |
-| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 1.0004 (missed) |  |  |  | 0.946 |
+| startup, en to the first full pump clock | at most 100 ns | 66.0 | 92.4 | 52.2 |  | 56.0 / 82.5 / 37.8 |
+| model_ramp, model ramp against transistors | at most 15 % | 7.2 | 7.6 | 4.6 | (this row) | no model |
+| stretch: ramp against a fixed 20 MHz clock | at most 0.75 (tt) | 0.536 |  |  |  | 0.472 |
+| stretch: ramp energy against a fixed 20 MHz clock | at most 1.0 (tt) | 1.0023 (missed) |  |  |  | 0.946 |
 
-The stretch energy row, which gates nothing, read 0.999 in the CI run of 48bf312 and 1.0004 in that of 833809c on
-the same circuits. It stood at 0.965 before the clock generator was reworked against device stress: the longer
+The stretch energy row, which gates nothing, read 0.999 in the CI run of 48bf312, 1.0004 in that of 833809c and
+1.0023 in that of 6f7ae1e. It stood at 0.965 before the clock generator was reworked against device stress: the longer
 dead time (1.34 against 0.79 ns at tt) lets both halves of each driver's holding pair conduct longer on every
 edge, which costs more on the fast VCO's ramp than on the fixed 20 MHz clock's. signoff prints it as a missed
 stretch row, and a pending row cannot hold it, since signoff removes pending rows under which nothing fails.
@@ -92,16 +92,17 @@ The project's own rows hold too, in the same run.
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | pump current at 3.3 V on an 18 MHz clock | at least 500 uA | 1508 | 879 | 2135 |
-| largest voltage on a 5 V device | at most 5.5 V | 3.21 | 3.65 | 3.29 |
-| mean substrate current, ramp at 10 uA | at most 5 uA | 0.15 | 0.18 | 0.49 |
+| largest voltage on a 5 V device | at most 5.5 V | 2.51 | 2.64 | 3.29 |
+| mean substrate current, ramp at 10 uA | at most 5 uA | 0.16 | 0.18 | 0.49 |
 | mean substrate current, parked with 500 uA | at most 1 uA | 0.015 | 0.022 | 0.010 |
 | mean substrate current, clocked into a shorted VPP | at most 10 uA | 0.22 | 0.036 | 1.70 |
-| divider trip point | 3.25 to 3.265 V | 3.2572 | 3.2572 | 3.2572 |
+| divider trip point | 3.25 to 3.265 V | 3.2572 | 3.2572 | 3.2571 |
 | smallest dead time of a final driver | at least 0.3 ns | 1.34 | 1.89 | 1.09 |
 | driver edges from en rising to valid | none | 0 | 0 | 0 |
 | VPP peak after en rises, preset at 3.26 and 3.33 V | at most 3.432 V | 3.330 | 3.330 | 3.330 |
+| VPP peak after en rises, preset at 3.26, 3.28, 3.29 and 3.33 V | at most 3.36 V | 3.330 | 3.330 | 3.330 |
 | driver edges from en falling to valid after en rises again | none | 0 | 0 | 0 |
-| VPP peak over a stop on phase 2, 1 us with en low, en high again | at most 3.432 V | 3.345 | 3.306 | 3.319 |
+| VPP peak over a stop on phase 2, 1 us with en low, en high again | at most 3.432 V | 3.284 | 3.264 | 3.312 |
 
 ready_latch, ready_low, phase_held and other_phase hold at every corner. In `signoff/vpp_pump.toml` the drawn
 pump passes DRC in the kit's KLayout deck and in Magic's rules, LVS matches, and the extracted capacitance of the
@@ -139,11 +140,10 @@ make check
 `signoff run signoff/vpp.toml` and, beside it on one core, `signoff run signoff/vpp_pump.toml`, both whole,
 and then the measurement tests under pytest. Above four cores the generator's configuration takes three
 quarters of them (`SIGNOFF_CORES` sets another count), since on this machine eight ngspice runs side by side
-each took 40 % more CPU time than one alone. The CI run of revision 833809c took 850 s and 77 CPU minutes on
-8 cores (revision 48bf312, the same circuits, 924 s and 83 CPU minutes), while a reference run (regulation at ss
-and 500 uA, alone) took 38 CPU seconds. The same reference
-has taken up to 70 CPU seconds at other times of day, so a slow hour can bring the run near 28 minutes and 155
-CPU minutes. `signoff` is a tool this project needs: it is installed on the
+each took 40 % more CPU time than one alone. The CI run of revision 6f7ae1e took 1067 s and 96 CPU minutes on
+8 cores, while a reference run (regulation at ss and 500 uA, alone) took 35 CPU seconds just after it. The same
+reference has taken up to 70 CPU seconds at other times of day; at 1.7 times slower the run would take about
+30 minutes and 164 CPU minutes. `signoff` is a tool this project needs: it is installed on the
 development machines and is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` runs the
 same command in a clean home and prints the pending list first.
@@ -155,10 +155,11 @@ make sim BENCH=ramp CORNER=ss
 ```
 
 The model is compared with transistor runs from 10 uA to 2 mA at each corner by `make -j3 compare`, outside CI
-(its run on revision 8d94ec1 took about 20 minutes on 8 cores); it writes `build/compare/table.rst` and the plots in `doc/`, and takes the VPP spread of
+(its run on revision 28b1d5b took 12 minutes and 34 CPU minutes on 8 cores); it writes `build/compare/table.rst` and the plots in `doc/`, and takes the VPP spread of
 the mismatch samples from the last whole sign-off run.
 
-The crossings of the specification's ranges run outside CI with `make crossings` (about 60 CPU minutes); their
+The crossings of the specification's ranges run outside CI with `make crossings` (49 CPU minutes on revision
+c00bba7); their
 figures are in `doc/crossings.rst`.
 
 ## Layout of the repository
