@@ -129,9 +129,6 @@ class Generator:
         def sink(vpp):
             return i_load * -math.expm1(-max(vpp, 0.0) / SINK_FADE_V)
 
-        def above_trip(vpp):
-            return vpp + flight / c_load - detector.trip_v
-
         t, v = 0.0, float(vpp0_v)
         enabled, pumping, run, high_since, risen = False, 0, 0, math.inf, 0
         pending = deque()
@@ -153,10 +150,17 @@ class Generator:
             if sample != samples[-1]:
                 samples.append(sample)
 
+        def reach(v, flight):
+            """The stop comes sooner as the level that the packet in flight will reach rises past the trip."""
+            nonlocal overdrive, stop_s
+            level = v + flight / c_load - detector.trip_v
+            if crossed is not None and level > overdrive:
+                overdrive, stop_s = level, max(t, crossed + detector.stop_delay(level))
+
         def launch(v, flight, last_edge, spread_a, spread_end):
             """A packet of the law at this VPP and clock; the rest of the last one is lost as the switches turn,
             and its supply charge is spread over the half period."""
-            nonlocal crossed, overdrive, stop_s
+            nonlocal crossed
             f = vco.frequency(v)
             half = 0.5 / f
             charge = (pump.supply_current(f, v) + overhead.supply_current(f, True) - overhead.static_a) * half
@@ -169,9 +173,7 @@ class Generator:
                 if pumping and crossed is None and v < detector.trip_v <= v + step:
                     crossed = t
                 v += step
-            if crossed is not None and v + flight / c_load - detector.trip_v > overdrive:
-                overdrive = v + flight / c_load - detector.trip_v
-                stop_s = max(t, crossed + detector.stop_delay(overdrive))
+            reach(v, flight)
             return v, flight, last_edge, charge / half, t + half
 
         while t < t_stop:
@@ -192,21 +194,18 @@ class Generator:
             v_next = v + (landed - (sink(v) + overhead.vpp_load(v)) * step) / c_load
 
             # the release crossing on the way down decides at once; an upward crossing of the trip while pumping
-            # stops the clock after the delay that the overdrive the packet will reach sets, unless VPP falls back
-            # a level already passed when the comparator turned counts from the start of the step, as happens
-            # when a heavy load pulls VPP through the release within the stop delay
+            # stops the clock after the delay that the overdrive the packet will reach sets, unless VPP falls back.
+            # A level already passed when the comparator turned counts from the start of the step, as happens
+            # when a heavy load pulls VPP through the release within the stop delay.
             released = enabled and not pumping and v_next < detector.release_v
             if released:
                 released_s = t + max(v - detector.release_v, 0.0) / (v - v_next) * step if v > v_next else t
             if enabled and pumping and crossed is None and v_next >= detector.trip_v:
                 crossed = t + max(detector.trip_v - v, 0.0) / (v_next - v) * step if v_next > v else t
             t, v = target, v_next
-            if crossed is not None:
-                if v < detector.trip_v and t < stop_s - detector.delay_s:
-                    crossed, overdrive, stop_s = None, 0.0, math.inf
-                elif above_trip(v) > overdrive:
-                    overdrive = above_trip(v)
-                    stop_s = max(t, crossed + detector.stop_delay(overdrive))
+            if crossed is not None and v < detector.trip_v and t < stop_s - detector.delay_s:
+                crossed, overdrive, stop_s = None, 0.0, math.inf
+            reach(v, flight)
             samples.append((t, v, run, sink(v), supply(t <= spread_end)))
 
             if released:
