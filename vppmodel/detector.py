@@ -84,6 +84,7 @@ class Detector:
         if delay < 0:
             raise ModelError(f"detector fit: the stop delay at large overdrive came out negative "
                              f"({delay * 1e9:.3g} ns)")
+        trips = stop_v - stop_slope * delay
         releases = start_v - start_slope * delay
         above = np.flatnonzero(releases > trips)
         if len(above):
